@@ -1,0 +1,90 @@
+# Input-referred noise from ngspice's integrated noise totals
+package require Tcl 8.6
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval noise {}
+
+# TOTALS
+# Reads the "name = value" lines that `print all` writes in the noise2 plot
+# into a dict. Every line must parse, and onoise_total must be there.
+proc noise::read_totals {path} {
+    if {![file readable $path]} {
+        error "noise: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set totals [dict create]
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value] || $value < 0} {
+            error "noise: $path line $row: cannot read '$line'"
+        }
+        dict set totals $name $value
+    }
+    if {![dict exists $totals onoise_total]} {
+        error "noise: $path has no onoise_total"
+    }
+    return $totals
+}
+
+# DEVICE TOTALS UNDER AN INSTANCE
+# Output noise of each device inside the bench instance, in quadrature. A
+# device's own lines (1overf, id, ...) extend its name and are left out.
+proc noise::instance_total {totals instance} {
+    set prefix "onoise_total.m.$instance."
+    set names [lsearch -all -inline -glob [dict keys $totals] "$prefix*"]
+    if {[llength $names] == 0} {
+        error "noise: no device noise under $instance"
+    }
+    set sum 0.0
+    foreach name $names {
+        set part 0
+        foreach other $names {
+            if {$other ne $name && [string first "$other." $name] == 0} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            set sum [expr {$sum + [dict get $totals $name] ** 2}]
+        }
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# INPUT-REFERRED NOISE
+# Output noise without the listed bench instances, over the mean band gain.
+proc noise::input_referred {totals instances gain} {
+    if {$gain <= 0} {
+        error "noise: gain must be positive"
+    }
+    set total [dict get $totals onoise_total]
+    set own 0.0
+    foreach instance $instances {
+        set own [expr {$own + [noise::instance_total $totals $instance] ** 2}]
+    }
+    set rest [expr {$total ** 2 - $own}]
+    if {$rest < 0} {
+        error "noise: bench devices exceed the total output noise"
+    }
+    return [expr {sqrt($rest) / $gain}]
+}
+
+# MEAN GAIN OF A wrdata FILE
+proc noise::mean_gain {path} {
+    set samples [wave::read $path]
+    set sum 0.0
+    set count 0
+    foreach {frequency value} $samples {
+        set sum [expr {$sum + $value}]
+        incr count
+    }
+    return [expr {$sum / $count}]
+}

@@ -1,0 +1,10 @@
+# Post script of the noise bench: readout noise without the arrays' own noise
+source [file join [file dirname [info script]] noise.tcl]
+
+set totals [noise::read_totals [file join $env(SIGNOFF_DIR) noise_totals.txt]]
+set gain [noise::mean_gain [file join $env(SIGNOFF_DIR) gain_band.txt]]
+set arrays [expr {hypot([noise::instance_total $totals xsens_a], [noise::instance_total $totals xsens_b]) / $gain}]
+set readout [noise::input_referred $totals {xsens_a xsens_b} $gain]
+
+puts [format "arrays_uv = %.4f" [expr {$arrays * 1e6}]]
+puts [format "noise_uv = %.4f" [expr {$readout * 1e6}]]

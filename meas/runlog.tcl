@@ -1,0 +1,29 @@
+# Figures read from an ngspice log
+package require Tcl 8.6
+
+namespace eval runlog {}
+
+# CPU TIME
+# The last "Total analysis time (seconds) = N" of the log, in seconds.
+proc runlog::cpu_seconds {path} {
+    if {![file readable $path]} {
+        error "runlog: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$} $line -> value]} {
+            if {![string is double -strict $value] || $value < 0} {
+                error "runlog: $path: unreadable analysis time '$value'"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        error "runlog: $path has no analysis time"
+    }
+    return $found
+}

@@ -1,0 +1,110 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. meas wave.tcl]
+source [file join $here .. meas noise.tcl]
+source [file join $here .. meas runlog.tcl]
+
+proc negated {samples} {
+    set out {}
+    foreach {time value} $samples {
+        lappend out $time [expr {-$value}]
+    }
+    return $out
+}
+
+# WAVE::READ
+test read-pairs {a two-column file reads as time value pairs} -body {
+    lrange [wave::read [file join $cases settle_below.txt]] 0 3
+} -result {0.000 -0.600 0.001 -0.300}
+
+test read-missing {a missing file fails} -body {
+    wave::read [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {wave: cannot read*}
+
+test read-garbled {a word in place of a number fails} -body {
+    wave::read [file join $cases garbled_wave.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-backward {time that runs back fails} -body {
+    wave::read [file join $cases backward_wave.txt]
+} -returnCodes error -match glob -result {*time does not rise*}
+
+# WAVE::CROSSINGS
+test crossings-ring {a ring with four peaks beyond 50 mV crosses three times} -body {
+    wave::crossings [wave::read [file join $cases ring.txt]] 0.05
+} -result 3
+
+test crossings-threshold {doubling the threshold from 0.1 to 0.2 drops a crossing} -body {
+    set samples [wave::read [file join $cases ring.txt]]
+    list [wave::crossings $samples 0.1] [wave::crossings $samples 0.2]
+} -result {2 1}
+
+test crossings-sign {the count does not depend on the sign of the ring} -body {
+    wave::crossings [negated [wave::read [file join $cases ring.txt]]] 0.05
+} -result 3
+
+test crossings-settle {settling from below with a small overshoot counts nothing} -body {
+    wave::crossings [wave::read [file join $cases settle_below.txt]] 0.05
+} -result 0
+
+test crossings-one {one overshoot from below through the band counts one} -body {
+    wave::crossings {0 -0.3 1 -0.1 2 0.08 3 0.01} 0.05
+} -result 1
+
+test crossings-bad-threshold {a zero threshold fails} -body {
+    wave::crossings {0 1 1 -1} 0
+} -returnCodes error -result {wave: threshold must be positive}
+
+# NOISE
+test noise-instance {a device's own lines are not added again} -body {
+    set totals [noise::read_totals [file join $cases noise_totals.txt]]
+    noise::instance_total $totals xsens_a
+} -result 0.003
+
+test noise-referred {5 mV total less 3 mV of arrays is 4 mV, over a gain of 1000} -body {
+    set totals [noise::read_totals [file join $cases noise_totals.txt]]
+    format %.6g [noise::input_referred $totals {xsens_a xsens_b} 1000]
+} -result 4e-06
+
+test noise-gain-mean {the band gain is the mean of the file} -body {
+    noise::mean_gain [file join $cases gain_band.txt]
+} -result 1000.0
+
+test noise-no-instance {an instance with no devices fails} -body {
+    set totals [noise::read_totals [file join $cases noise_totals.txt]]
+    noise::instance_total $totals xsens_c
+} -returnCodes error -result {noise: no device noise under xsens_c}
+
+test noise-garbled {an unreadable line fails} -body {
+    noise::read_totals [file join $cases noise_garbled.txt]
+} -returnCodes error -match glob -result {*cannot read 'onoise_total.m.xsens_a.xm1 = n/a'}
+
+test noise-no-total {a file without onoise_total fails} -body {
+    noise::read_totals [file join $cases noise_no_total.txt]
+} -returnCodes error -match glob -result {*has no onoise_total}
+
+test noise-missing {a missing file fails} -body {
+    noise::read_totals [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {noise: cannot read*}
+
+test noise-excess {bench devices louder than the total fail} -body {
+    noise::input_referred [dict create onoise_total 1e-3 onoise_total.m.xsens_a.xm1 2e-3] xsens_a 1000
+} -returnCodes error -result {noise: bench devices exceed the total output noise}
+
+# RUNLOG
+test runlog-last {the last analysis time of the log is taken} -body {
+    runlog::cpu_seconds [file join $cases run_tail.log]
+} -result 812.25
+
+test runlog-none {a log without an analysis time fails} -body {
+    runlog::cpu_seconds [file join $cases run_no_time.log]
+} -returnCodes error -match glob -result {*has no analysis time}
+
+test runlog-missing {a missing log fails} -body {
+    runlog::cpu_seconds [file join $cases no_such.log]
+} -returnCodes error -match glob -result {runlog: cannot read*}
+
+cleanupTests
