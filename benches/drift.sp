@@ -15,6 +15,8 @@ vtemp_b temp_b 0 dc 0
 * LEAKAGE MISMATCH
 * A real pair of hold nodes does not leak alike. This source adds the stated
 * mismatch to hold_p, on top of the leakage of the devices themselves.
+* leak_n_fa prints the leakage of hold_n alone (from its droop on 20 pF),
+* against which the stated mismatch can be read.
 .param leak_mismatch=50f
 ileak xdut.hold_p 0 dc {leak_mismatch}
 
@@ -38,6 +40,10 @@ foreach offset 2 -2
   meas tran hold_end find hold_diff at=t_end
   let hold_move = 1000 * (hold_end - hold_start)
   echo "hold_move_mv = $&hold_move"
+  meas tran hold_n_start find v(xdut.hold_n) at=t_start
+  meas tran hold_n_end find v(xdut.hold_n) at=t_end
+  let leak_n = 20p * (hold_n_start - hold_n_end) / 0.5 * 1e15
+  echo "leak_n_fa = $&leak_n"
 end
 .endc
 .end

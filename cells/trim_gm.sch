@@ -49,31 +49,36 @@ C {lab_pin.sym} 280 200 0 0 {name=l22 lab=hold_n}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=src_n}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=vss}
 T {matched to M5} 340 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=R1 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=R1 L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l25 lab=src_p}
 C {lab_pin.sym} 600 230 0 0 {name=l26 lab=deg1}
 C {lab_pin.sym} 580 200 0 0 {name=l27 lab=vss}
 T {six in series set G_T near 290 nS} 630 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=R2 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 200 0 0 {name=R2 L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 0 {name=l28 lab=deg1}
 C {lab_pin.sym} 900 230 0 0 {name=l29 lab=deg2}
 C {lab_pin.sym} 880 200 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 200 0 0 {name=R3 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {series segment} 930 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 200 0 0 {name=R3 L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l31 lab=deg2}
 C {lab_pin.sym} 1200 230 0 0 {name=l32 lab=deg3}
 C {lab_pin.sym} 1180 200 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 200 0 0 {name=R4 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {series segment} 1230 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 200 0 0 {name=R4 L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l34 lab=deg3}
 C {lab_pin.sym} 1500 230 0 0 {name=l35 lab=deg4}
 C {lab_pin.sym} 1480 200 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 200 0 0 {name=R5 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {series segment} 1530 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 200 0 0 {name=R5 L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l37 lab=deg4}
 C {lab_pin.sym} 1800 230 0 0 {name=l38 lab=deg5}
 C {lab_pin.sym} 1780 200 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 200 0 0 {name=R6 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {series segment} 1830 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 200 0 0 {name=R6 L=380 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l40 lab=deg5}
 C {lab_pin.sym} 2100 230 0 0 {name=l41 lab=src_n}
 C {lab_pin.sym} 2080 200 0 0 {name=l42 lab=vss}
+T {series segment} 2130 180 0 0 0.2 0.2 {}
 T {PMOS MIRRORS} -200 320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M7 L=8 W=8 nf=2 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l43 lab=drain_p}

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below came with a failing case worked by hand; a second review of
+the plan added cases 10 and 11. The table keeps the case, what it would have
+cost, what was done, and the run that covers it. Runs named ``doc/runs/...``
+are recorded by ``make runs``; the others run in CI through ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A calibration integrator of 0.1 mS or more against a 20 pF hold
+       capacitor crosses over near 30 kHz with about 260 degrees of lag, so
+       out rings rail to rail and the hold edge samples a random point.
+     - loop unstable
+     - cal_ota has a gain near 5 and cal_hold divides its output currents, so
+       the effective transconductance into C_H is in the nS range and the
+       loop crosses over between 40 and 400 Hz.
+     - cal_loop at three corners; calibrate with +2 mV and -2 mV forced at tt
+       and slow_cold, counting crossings of vref by more than 50 mV
+       (doc/runs/calibrate_*.txt).
+   * - 2
+     - ngspice's default gmin (1 pS) leaks 1 pA at 1 V from each hold node, and
+       a 1 TOhm tie moved the held pair by 0.26 V at fast_hot, so drift
+       measured gmin and the held benches ran on a railed chain.
+     - figures wrong
+     - Every bench that holds charge sets gmin = 1e-15. The held benches tie
+       the hold nodes through 1 GOhm in series with 1e12 H and fail unless out
+       is within 30 mV of vref.
+     - gain, noise and psrr print held_error_mv and exit with an error past
+       30 mV; drift at fast_hot at gmin 1e-15 and 1e-12
+       (doc/runs/drift_gmin15_fast_hot.txt, drift_gmin12_fast_hot.txt).
+   * - 3
+     - Small bench sensors add about 1.5 mV of offset sigma, so the trim range
+       is only about 2 sigma at slow_cold and some seeds hold at a rail.
+     - row missed
+     - The bench arrays are 630/12.6 um (about 8000 um2). The offset before
+       calibration and the hold excursion as a share of the trim range are
+       printed by calibrate.
+     - offset_precal (20 seeds at tt) and cal_error_mismatch (20 seeds at
+       three corners) in CI.
+   * - 4
+     - A PMOS trim pair cannot bias at 1.62 V, and an NMOS pair's tail leaves
+       saturation for one sign, so one sign of offset trims only 0.3 to
+       0.6 mV.
+     - row missed
+     - NMOS pair with a tail sink on each side and the degeneration resistor
+       between the sources. v_mid is 0.9 V instead of 1.1 V, because the pair
+       and its PMOS output mirror had no headroom with hold_p near 1.45 V at
+       1.62 V.
+     - calibrate at slow_cold with +2 mV and -2 mV forced
+       (doc/runs/calibrate_plus2_slow.txt, calibrate_minus2_slow.txt);
+       headroom bench.
+   * - 5
+     - R1 of 980 kOhm with the input gate capacitance puts a pole near 50 to
+       80 kHz in each LNA's common-mode loop, which runs at the full GBW.
+     - loop marginal
+     - R1 = 245 kOhm, R2 = 10 kOhm, each pair in its own n-well tied to its
+       tail.
+     - lna_loop prints the differential and the common-mode phase margin at
+       three corners.
+   * - 6
+     - A stacked-diode cascode for the array mirror needs more than the
+       1.12 V available at slow_cold and 1.62 V.
+     - row missed
+     - Low-voltage cascode with its own self-biased gate voltage.
+     - headroom bench at three corners, sens from 0.2 to 0.6 V and the hold
+       difference over the trim range (doc/runs/headroom_slow_cold.txt).
+   * - 7
+     - A recalibration stores whatever input is present: with the 0.5 Hz
+       chop, a calibration in the warm half stores 60 mV.
+     - function wrong
+     - Recalibration starts only while quiet is high and retries every
+       0.25 s. Not built yet: the sequencer runs the power-up sequence only.
+     - not yet run; the sequencer bench and a readout run with a request
+       during the chop will cover it (signoff/pending: recalibration).
+   * - 8
+     - Long recalibration intervals let out drift to a rail (about 7 s at the
+       drift limit).
+     - function wrong
+     - Interval codes 1 to 7 give 0.5 to 32 s; see case 11.
+     - not yet run; the model record at fast_hot will cover it
+       (signoff/pending: recalibration).
+   * - 9
+     - Clock edges may force about 0.7 M time points, so the readout bench
+       could push CI past 30 minutes.
+     - CI budget
+     - The readout bench prints its CPU time (cpu_s). The limit is 10 minutes
+       a corner; past it the clock becomes an XSPICE digital source.
+     - readout at three corners (doc/runs/readout_*.txt).
+   * - 10
+     - The drift bench ran at zero offset, where the hold pair sits at one
+       voltage and leakage cancels. With 2 mV of offset the pair is about
+       0.2 V apart and a 5% leakage difference moves out by about 140 mV.
+     - row passes wrongly
+     - drift runs with +2 mV and -2 mV of offset and adds a stated 50 fA of
+       leakage mismatch to hold_p; both runs print drift_mv.
+     - drift at fast_hot in CI.
+   * - 11
+     - With quiet held high, intervals of 16 and 32 s leave out at a rail for
+       half or more of each period at fast_hot, while ready is high.
+     - function wrong
+     - The recalibration interval must stay below the time in which the
+       measured drift reaches the output range (about 8 s at the drift
+       limit), so codes 1 to 7 are to be 0.5 to 3.5 s in 0.5 s steps. Not
+       built yet.
+     - not yet run (signoff/pending: recalibration_interval).
