@@ -17,6 +17,20 @@ Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-i
  clk, rst_n ─► heron_seq ─► preset, cal, ready
 ```
 
+## Ports
+
+| port | function |
+|---|---|
+| vdd, vss | supply, 1.62 to 1.98 V |
+| iref | bias reference, 1 uA into the pin |
+| vref | output reference, 0.9 V |
+| sens_a, sens_b | array nodes; each array is fed 1 uA plus its trim or pedestal current |
+| out | output, 1000 x (sens_a - sens_b) around vref, into 10 pF |
+| preset | high: both hold nodes are tied to v_mid |
+| cal | high: the calibration loop drives hold_p; low with preset low: hold |
+
+The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release.
+
 ## Results
 
 RESULTS_TABLE
