@@ -34,11 +34,11 @@ C {lab_pin.sym} 20 -80 0 0 {name=l14 lab=pd0}
 C {lab_pin.sym} -20 -50 0 0 {name=l15 lab=nref}
 C {lab_pin.sym} 20 -50 0 0 {name=l16 lab=vdd}
 T {cascode, wide for small Vgs} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 -50 0 0 {name=R0 L=258 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -50 0 0 {name=R0 L=205 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -80 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 300 -20 0 0 {name=l18 lab=nref}
 C {lab_pin.sym} 280 -50 0 0 {name=l19 lab=vss}
-T {240 kOhm: I*R sets the mirror Vds near 0.25 V} 320 -70 0 0 0.2 0.2 {}
+T {190 kOhm: I*R sets the mirror Vds, leaving MN2 its own margin} 320 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPA L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l20 lab=pda}
 C {lab_pin.sym} 620 -230 0 0 {name=l21 lab=vdd}

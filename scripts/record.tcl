@@ -36,7 +36,7 @@ foreach {name arguments} $runs {
     if {[llength $wanted] && $name ni $wanted} {
         continue
     }
-    set command [concat signoff sim signoff/heron.toml $arguments]
+    set command [concat signoff sim signoff/heron.toml $arguments --out build/runs/$name]
     puts "run $name: $command"
     set status ok
     if {[catch {exec {*}$command 2>@1} output]} {
