@@ -1,5 +1,6 @@
 # Saturation margins from ngspice's `show m : vds vdsat id` tables
 package require Tcl 8.6
+source [file join [file dirname [info script]] text.tcl]
 
 namespace eval headroom {}
 
@@ -7,12 +8,7 @@ namespace eval headroom {}
 # Returns a dict: device -> {vds vdsat id}. Each block is a device row
 # followed by rows of the same width; a short or missing row is an error.
 proc headroom::read_show {path} {
-    if {![file readable $path]} {
-        error "headroom: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text::slurp $path headroom]
 
     set table [dict create]
     set devices {}

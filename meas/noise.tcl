@@ -1,5 +1,6 @@
 # Input-referred noise from ngspice's integrated noise totals
 package require Tcl 8.6
+source [file join [file dirname [info script]] text.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval noise {}
@@ -8,12 +9,7 @@ namespace eval noise {}
 # Reads the "name = value" lines that `print all` writes in the noise2 plot
 # into a dict. Every line must parse, and onoise_total must be there.
 proc noise::read_totals {path} {
-    if {![file readable $path]} {
-        error "noise: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text::slurp $path noise]
 
     set totals [dict create]
     set row 0

@@ -1,17 +1,13 @@
 # Figures read from an ngspice log
 package require Tcl 8.6
+source [file join [file dirname [info script]] text.tcl]
 
 namespace eval runlog {}
 
 # CPU TIME
 # The last "Total analysis time (seconds) = N" of the log, in seconds.
 proc runlog::cpu_seconds {path} {
-    if {![file readable $path]} {
-        error "runlog: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [text::slurp $path runlog]
 
     set found {}
     foreach line [split $text \n] {

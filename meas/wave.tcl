@@ -1,5 +1,6 @@
 # Waveform measurements on ngspice wrdata files
 package require Tcl 8.6
+source [file join [file dirname [info script]] text.tcl]
 
 namespace eval wave {
     namespace export read crossings
@@ -9,12 +10,7 @@ namespace eval wave {
 # Returns a flat list of time value pairs. The file must hold at least two
 # rows of two numbers with rising time; anything else is an error.
 proc wave::read {path} {
-    if {![file readable $path]} {
-        error "wave: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [text::slurp $path wave]
 
     set samples {}
     set previous {}

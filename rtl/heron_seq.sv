@@ -22,35 +22,22 @@ module heron_seq (
 
     state_t     state;
     logic [7:0] count;
+    logic [7:0] last;
+
+    assign last = (state == StPreset) ? 8'(PresetCycles - 1) : 8'(CalCycles - 1);
 
     // STATE AND CYCLE COUNT
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= StPreset;
             count <= '0;
-        end else begin
-            case (state)
-                StPreset: begin
-                    if (count == 8'(PresetCycles - 1)) begin
-                        state <= StCal;
-                        count <= '0;
-                    end else begin
-                        count <= count + 8'd1;
-                    end
-                end
-                StCal: begin
-                    if (count == 8'(CalCycles - 1)) begin
-                        state <= StHold;
-                        count <= '0;
-                    end else begin
-                        count <= count + 8'd1;
-                    end
-                end
-                default: begin
-                    state <= StHold;
-                    count <= '0;
-                end
-            endcase
+        end else if (state != StHold) begin
+            if (count == last) begin
+                state <= state_t'((state == StPreset) ? StCal : StHold);
+                count <= '0;
+            end else begin
+                count <= count + 8'd1;
+            end
         end
     end
 

@@ -13,10 +13,22 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **A 4 um load device gave 0.74 uA instead of 1 uA.** Its width fell into another model bin than its 2 um reference. It is now two 2 um fingers.
 - **The subtractor's loop gain is only 40 to 44 dB** with the low-Vt mirror (output conductance about 25 nS at any length) and the 2 MOhm R4. Its closed-loop gain is 19.5 to 19.7, so the chain is 0.1 to 0.2 dB under 60 dB. This is accepted for now; R3 = 200 kOhm would add about 4 dB of loop gain.
 
+## Calibration loop
+
+- **The first cal_hold was non-inverting,** so the loop ran away. Taking `in` on the followers made it inverting.
+- **Complementary class-AB halves did not balance.** NMOS and PMOS halves moved the balance point with the corner and left a 60 mV error at fast_hot. cal_hold now uses two identical NMOS-lvt cells with their inputs swapped, so balance lands at in equal to the replica of cal_ota's output level.
+- **lvt PMOS diodes at sub-nA currents sat on their off-current floor,** which gave a -5.8 mV error at fast_hot. The dividing mirrors use regular-threshold PMOS.
+- **Ratios of narrow fingers and short mirrors drifted.** 0.42 um fingers gave 1.75 times the expected current for nf = 10 in weak inversion, and an L = 1 to L = 10 mirror was ten times off at fast_hot. Every ratio is now made of repeated units with fingers of 4 um or more and L of at least 4.
+- **The combined offset of cal_ota and cal_hold started at 3.95 mV sigma.** Larger pairs, mirrors and bias units brought it to 1.61 mV (cal_ota alone 1.43 mV).
+- **cal_ota's gain is 2.6 to 3.1, not the plan's 5.** The division in cal_hold sets the crossover instead (113 to 134 Hz, phase margin 67 to 71 degrees).
+- **v_mid is 0.9 V, not 1.1 V.** With hold_p near 1.45 V at 1.62 V, trim_gm's pair and its PMOS output mirror had no headroom. trim_gm's pair is nfet_01v8_lvt so that its tails keep saturation at the low end of the hold range.
+- **The offset before calibration is 0.71 mV sigma (20 seeds at tt), twice the plan's 0.36 mV.** The trim range of about +/-2.9 mV at slow_cold therefore covers about 4 sigma instead of 6. Every seed of the mismatch runs still calibrates at all three corners; the shortfall stays on the pending list.
+
 ## Bias
 
 - **Bias ratios set by fingers were off by 15%.** Two and one 1.5 um fingers gave 0.43 and 0.21 uA against a four-finger 1 uA reference. bias_gen now uses copies of one 1.5/6 unit (0.1 uA is the same width at L = 15).
-- **The array mirror had 22 mV of saturation margin at slow_cold.** The self-bias resistor was drawn at 48 kOhm instead of 160 kOhm (the sheet resistance was applied to the wrong length). It is now 240 kOhm, which gives at least 64 mV on every device of array_bias from 0.2 to 0.6 V at all three corners.
+- **The array mirror had 22 mV of saturation margin at slow_cold.** The self-bias resistor was drawn at 48 kOhm instead of 160 kOhm (the sheet resistance was applied to the wrong length). It went to 240 kOhm, which gave at least 64 mV on every device with the typical resistor corner.
+- **With res high at slow_cold, the array mirror's sink had only 38.5 mV.** The larger self-bias drop pulled its drain down to 0.14 V. The resistor is now 190 kOhm, which leaves at least 74 mV on every device of array_bias and trim_gm over the headroom sweep at slow_cold.
 
 ## Benches
 
@@ -24,4 +36,6 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The power-up transient stalled at 40 ns at fast_hot** (time step too small on an array node). The clock reached the bridges before the supply was up. The clock now starts at 1.5 ms, after the supply ramp, as the chip's own clock would.
 - **The power-up transient stalled in the supply ramp with a forced offset** under trapezoidal integration. The power-up benches use Gear integration.
 - **psrr printed no figure.** ngspice's measure results live in the plot of their own analysis, so the differential gain was gone after the supply run. The gain is kept in a control variable.
+- **The noise analysis could not find the held operating point.** ngspice solves the point again for .noise, from scratch, and the hold-mode cells have nodes fed by pA, so gmin and source stepping failed and the transient fallback settled on a railed chain (400 uV of noise). The noise bench checks the held point first, then runs .noise with cal high and each hold node held by 1 F to its calibrated voltage, which is the held circuit in the band.
+- **The drift bench lost its sequencer on `reset`.** After `alterparam` and `reset`, d_cosim came back with no ports. The bench now runs two readouts, at +2 mV and -2 mV, in one transient with one sequencer.
 - **noise read the spectral plot instead of the totals.** Plot numbers are shared between analyses in one run (here noise2 was the spectra and noise3 the totals). The bench prints the current plot right after the analysis, which is the integrated one.
