@@ -93,9 +93,13 @@ are recorded by ``make runs``; the others run in CI through ``signoff run``.
      - Clock edges may force about 0.7 M time points, so the readout bench
        could push CI past 30 minutes.
      - CI budget
-     - The readout bench prints its CPU time (cpu_s). The limit is 10 minutes
-       a corner; past it the clock becomes an XSPICE digital source.
-     - readout at three corners (doc/runs/readout_*.txt).
+     - The readout bench prints its CPU time (cpu_s). It took 448 s alone at
+       tt, but 629 to 654 s a corner in CI, past the 10 minutes. The XSPICE
+       digital clock that should then take over stops in d_cosim with a time
+       reversal, so the analog clock stays and the miss is on the pending
+       list (readout_cpu). CI as a whole took 15 minutes.
+     - readout at three corners (doc/runs/readout_*.txt, five runs sharing
+       the machine: 700 to 712 s).
    * - 10
      - The drift bench ran at zero offset, where the hold pair sits at one
        voltage and leakage cancels. With 2 mV of offset the pair is about
