@@ -7,6 +7,17 @@ source [file join $here .. meas wave.tcl]
 source [file join $here .. meas noise.tcl]
 source [file join $here .. meas runlog.tcl]
 
+# A cosine of 5 ms period from 0.5 V, decaying with 4 ms: its peaks beyond
+# 50 mV are at 0, 2.5, 5 and 7.5 ms, alternating in sign.
+proc ring_samples {} {
+    set samples {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 1e-5}]
+        lappend samples $time [expr {0.5 * exp(-$time / 4e-3) * cos(2 * acos(-1) * $time / 5e-3)}]
+    }
+    return $samples
+}
+
 proc negated {samples} {
     set out {}
     foreach {time value} $samples {
@@ -34,16 +45,16 @@ test read-backward {time that runs back fails} -body {
 
 # WAVE::CROSSINGS
 test crossings-ring {a ring with four peaks beyond 50 mV crosses three times} -body {
-    wave::crossings [wave::read [file join $cases ring.txt]] 0.05
+    wave::crossings [ring_samples] 0.05
 } -result 3
 
 test crossings-threshold {doubling the threshold from 0.1 to 0.2 drops a crossing} -body {
-    set samples [wave::read [file join $cases ring.txt]]
+    set samples [ring_samples]
     list [wave::crossings $samples 0.1] [wave::crossings $samples 0.2]
 } -result {2 1}
 
 test crossings-sign {the count does not depend on the sign of the ring} -body {
-    wave::crossings [negated [wave::read [file join $cases ring.txt]]] 0.05
+    wave::crossings [negated [ring_samples]] 0.05
 } -result 3
 
 test crossings-settle {settling from below with a small overshoot counts nothing} -body {
