@@ -17,20 +17,6 @@ Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-i
  clk, rst_n ─► heron_seq ─► preset, cal, ready
 ```
 
-## Ports
-
-| port | function |
-|---|---|
-| vdd, vss | supply, 1.62 to 1.98 V |
-| iref | bias reference, 1 uA into the pin |
-| vref | output reference, 0.9 V |
-| sens_a, sens_b | array nodes; each array is fed 1 uA plus its trim or pedestal current |
-| out | output, 1000 x (sens_a - sens_b) around vref, into 10 pF |
-| preset | high: both hold nodes are tied to v_mid |
-| cal | high: the calibration loop drives hold_p; low with preset low: hold |
-
-The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. Periodic recalibration is not built yet, so quiet and interval are unused. When it is, a recalibration must start only while quiet is high, and the interval must stay below the time in which hold drift takes out to the end of its range: the interval codes 1 to 7 are to give 0.5 to 3.5 s in steps of 0.5 s.
-
 ## Results
 
 Every figure below is from the CI run of `signoff run signoff/heron.toml` on commit c1037ed (2026-12-22), on the schematics with estimated wire loads: no layout is drawn yet. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
@@ -74,6 +60,20 @@ The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 6
 | `make test` | builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make runs` repeats the design-review runs that are too long for CI and keeps their output, failures too, in doc/runs/.
+
+## Ports
+
+| port | function |
+|---|---|
+| vdd, vss | supply, 1.62 to 1.98 V |
+| iref | bias reference, 1 uA into the pin |
+| vref | output reference, 0.9 V |
+| sens_a, sens_b | array nodes; each array is fed 1 uA plus its trim or pedestal current |
+| out | output, 1000 x (sens_a - sens_b) around vref, into 10 pF |
+| preset | high: both hold nodes are tied to v_mid |
+| cal | high: the calibration loop drives hold_p; low with preset low: hold |
+
+The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. Periodic recalibration is not built yet, so quiet and interval are unused. When it is, a recalibration must start only while quiet is high, and the interval must stay below the time in which hold drift takes out to the end of its range: the interval codes 1 to 7 are to give 0.5 to 3.5 s in steps of 0.5 s.
 
 ## Tools
 
