@@ -40,38 +40,25 @@ tran 200u 0.58 0 2m
 meas tran t_cal_fall when v(cal)=0.9 fall=1
 let t_start = t_cal_fall + 1m
 let t_end = t_cal_fall + 501m
-* PLUS 2 MV
-let out_v = v(out)
-let hold_diff = v(xdut.hold_p) - v(xdut.hold_n)
-let hold_n = v(xdut.hold_n)
-meas tran out_start find out_v at=t_start
-meas tran out_end find out_v at=t_end
-meas tran hold_start find hold_diff at=t_start
-meas tran hold_end find hold_diff at=t_end
-meas tran hold_n_start find hold_n at=t_start
-meas tran hold_n_end find hold_n at=t_end
-let drift = 1000 * abs(out_end - out_start)
-let hold_move = 1000 * (hold_end - hold_start)
-let leak_n = 20p * (hold_n_start - hold_n_end) / 0.5 * 1e15
-echo "drift_mv = $&drift"
-echo "hold_move_mv = $&hold_move"
-echo "leak_n_fa = $&leak_n"
-
-* MINUS 2 MV
-let out_v = v(out2)
-let hold_diff = v(xdut2.hold_p) - v(xdut2.hold_n)
-let hold_n = v(xdut2.hold_n)
-meas tran out_start find out_v at=t_start
-meas tran out_end find out_v at=t_end
-meas tran hold_start find hold_diff at=t_start
-meas tran hold_end find hold_diff at=t_end
-meas tran hold_n_start find hold_n at=t_start
-meas tran hold_n_end find hold_n at=t_end
-let drift = 1000 * abs(out_end - out_start)
-let hold_move = 1000 * (hold_end - hold_start)
-let leak_n = 20p * (hold_n_start - hold_n_end) / 0.5 * 1e15
-echo "drift_mv = $&drift"
-echo "hold_move_mv = $&hold_move"
-echo "leak_n_fa = $&leak_n"
+* output of each readout under the name of its instance
+let xdut_out = v(out)
+let xdut2_out = v(out2)
+foreach dut xdut xdut2
+  let out_v = {$dut}_out
+  let hold_diff = v({$dut}.hold_p) - v({$dut}.hold_n)
+  let hold_n = v({$dut}.hold_n)
+  meas tran out_start find out_v at=t_start
+  meas tran out_end find out_v at=t_end
+  meas tran hold_start find hold_diff at=t_start
+  meas tran hold_end find hold_diff at=t_end
+  meas tran hold_n_start find hold_n at=t_start
+  meas tran hold_n_end find hold_n at=t_end
+  let drift = 1000 * abs(out_end - out_start)
+  let hold_move = 1000 * (hold_end - hold_start)
+  let leak_n = 20p * (hold_n_start - hold_n_end) / 0.5 * 1e15
+  echo "drift_mv = $&drift"
+  echo "hold_move_mv = $&hold_move"
+  echo "leak_n_fa = $&leak_n"
+end
 .endc
 .end
