@@ -94,8 +94,9 @@ are recorded by ``make runs``; the others run in CI through ``signoff run``.
        could push CI past 30 minutes.
      - CI budget
      - The readout bench prints its CPU time (cpu_s). It took 448 s alone at
-       tt, but 533 to 654 s a corner in two CI runs, past the 10 minutes in
-       the first. The XSPICE
+       tt (signoff sim on the first commit's cells), but 533 to 654 s a
+       corner in the CI runs of commits c1037ed, 82601ee and 2ed5833, past
+       the 10 minutes in the first. The XSPICE
        digital clock that should then take over stops in d_cosim with a time
        reversal, so the analog clock stays and the miss is on the pending
        list (readout_cpu). CI as a whole took 15 minutes.

@@ -44,7 +44,7 @@ Every figure below is from the CI run of `signoff run signoff/heron.toml` on com
 | sequencer_bench, sequencer_reset | | | | pending: the sequencer bench is not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | pending: the logic flow is not built |
 
-Other figures of the same run: the hand-motion pulse gives 46.9 to 47.2 mV peak to peak at out, the calibration loop crosses over at 113 to 134 Hz, each LNA's closed-loop bandwidth is 2.8 to 3.5 kHz, and the readout bench took 629 to 654 s of CPU a corner (533 to 538 s in the CI run of commit 82601ee, whose figures are otherwise the same). Recorded design-review runs (doc/runs/, commit 95ef286) give cal_error of 0.16 to 0.41 mV with +2 mV and -2 mV forced at tt and slow_cold and no crossing of vref by more than 50 mV during calibration, drift of 16.6 mV at gmin 1e-15 against 122 mV at gmin 1e-12, and at least 74 mV of saturation margin on every array_bias and trim_gm device at slow_cold.
+Other figures of the same run: the hand-motion pulse gives 46.9 to 47.2 mV peak to peak at out, the calibration loop crosses over at 113 to 134 Hz, each LNA's closed-loop bandwidth is 2.8 to 3.5 kHz, and the readout bench took 629 to 654 s of CPU a corner (533 to 570 s in the CI runs of commits 82601ee and 2ed5833, whose figures are otherwise the same). Recorded design-review runs (doc/runs/, commit 95ef286) give cal_error of 0.16 to 0.41 mV with +2 mV and -2 mV forced at tt and slow_cold and no crossing of vref by more than 50 mV during calibration, drift of 16.6 mV at gmin 1e-15 against 122 mV at gmin 1e-12, and at least 74 mV of saturation margin on every array_bias and trim_gm device at slow_cold.
 
 What is not met or not built is listed in signoff/pending, which `make test` prints: the model, recalibration, the sequencer bench and flow, the drawn core and its layout, the planted layout, logic and model faults, the datasheet, the trim range's 6-sigma coverage, and the readout bench's CPU budget.
 
