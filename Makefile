@@ -1,4 +1,4 @@
-CELLS := lna lna_fb subtractor sub_fb cal_ota cal_hold trim_gm array_bias bias_gen
+CELLS := lna_core lna lna_fb subtractor sub_fb cal_ota cal_hold trim_gm array_bias bias_gen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -6,19 +6,32 @@ SEQ_VVP := build/rtl/heron_seq.vvp
 SIM := build/signoff/heron.sim
 RUNS := doc/runs
 
-.PHONY: all netlists rtl readout test tcltest signoff runs
+.PHONY: tools all netlists rtl readout test tcltest signoff runs crossings loop-mismatch
 
 all: netlists rtl
+
+# TOOLS
+# gnuplot is the one Debian package that the kit image lacks; the rest must be
+# on the machine already, and a missing one stops the build before any run.
+TOOLS := xschem ngspice iverilog vvp tclsh gnuplot magic netgen klayout signoff rsync patch
+tools:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	@status=0; for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; status=1; }; done; \
+	echo 'package require tcltest' | tclsh >/dev/null 2>&1 || { echo "missing tool: tcltest"; status=1; }; \
+	[ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "missing tool: ngspice's ivlng.so for d_cosim"; status=1; }; \
+	[ -n "$(PDK_ROOT)" ] && [ -d "$(PDK_ROOT)/sky130A" ] || { echo "missing kit: PDK_ROOT/sky130A"; status=1; }; \
+	exit $$status
 
 netlists: $(NETLISTS)
 
 rtl: $(SEQ_VVP)
 
 # NETLISTS
-# undo kept in memory so that parallel xschem runs do not collide
+# undo kept in memory so that parallel xschem runs do not collide; cells/ holds
+# the symbols of the leaves that lna_core places
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >/dev/null
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/cells' -o $(@D) $< >/dev/null
 	@grep -q '^\.subckt $*' $@
 
 # SEQUENCER FOR d_cosim
@@ -27,7 +40,7 @@ $(SEQ_VVP): rtl/heron_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # MAIN JOB
-readout: all
+readout: tools all
 	signoff sim signoff/heron.toml readout --corner tt
 	tclsh scripts/plot_readout.tcl $(SIM).readout/spec/readout/tt/readout_out.txt build/plots/readout_tt.png
 
@@ -38,7 +51,7 @@ tcltest:
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: all tcltest signoff
+test: tools all tcltest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -47,3 +60,11 @@ test: all tcltest signoff
 runs: all
 	@mkdir -p $(RUNS)
 	tclsh scripts/record.tcl $(RUNS)
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: all
+	tclsh scripts/record.tcl $(RUNS) crossings
+
+# lna_loop, sub_loop and cal_loop with 20 mismatch seeds at the three corners
+loop-mismatch: all
+	tclsh scripts/record.tcl $(RUNS) loop_mismatch

@@ -50,6 +50,23 @@ Cw_fb_b fb_b 0 10f
 Cw_sens_a sens_a 0 30f
 Cw_sens_b sens_b 0 30f
 
+* Inner wire loads of the drawn core, as the lna leaf had them before it was
+* drawn: the leaf carries none, since extraction gives the core its own.
+Cw_a_x xlna_a.x 0 10f
+Cw_a_y xlna_a.y 0 10f
+Cw_a_tail xlna_a.tail 0 20f
+Cw_a_mir xlna_a.mir 0 10f
+Cw_a_deg3 xlna_a.deg3 0 5f
+Cw_a_deg4 xlna_a.deg4 0 5f
+Cw_a_pbias xlna_a.pbias 0 10f
+Cw_b_x xlna_b.x 0 10f
+Cw_b_y xlna_b.y 0 10f
+Cw_b_tail xlna_b.tail 0 20f
+Cw_b_mir xlna_b.mir 0 10f
+Cw_b_deg3 xlna_b.deg3 0 5f
+Cw_b_deg4 xlna_b.deg4 0 5f
+Cw_b_pbias xlna_b.pbias 0 10f
+
 .control
 set num_threads=1
 save drive_a out_a out_b sens_a vprobe_a#branch

@@ -101,31 +101,3 @@ C {lab_pin.sym} 2020 230 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1980 200 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 2020 200 0 0 {name=l59 lab=vss}
 T {2 uA sink, absorbs the load current} 2040 240 0 0 0.2 0.2 {}
-C {capa.sym} 2400 0 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 2400 -30 0 0 {name=l60 lab=x}
-C {lab_pin.sym} 2400 30 0 0 {name=l61 lab=vss}
-T {wire load} 2410 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2550 0 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 2550 -30 0 0 {name=l62 lab=y}
-C {lab_pin.sym} 2550 30 0 0 {name=l63 lab=vss}
-T {wire load} 2560 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2700 0 0 0 {name=Cw3 m=1 value=20f}
-C {lab_pin.sym} 2700 -30 0 0 {name=l64 lab=tail}
-C {lab_pin.sym} 2700 30 0 0 {name=l65 lab=vss}
-T {wire load} 2710 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2850 0 0 0 {name=Cw4 m=1 value=10f}
-C {lab_pin.sym} 2850 -30 0 0 {name=l66 lab=mir}
-C {lab_pin.sym} 2850 30 0 0 {name=l67 lab=vss}
-T {wire load} 2860 -10 0 0 0.2 0.2 {}
-C {capa.sym} 3000 0 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 3000 -30 0 0 {name=l68 lab=deg3}
-C {lab_pin.sym} 3000 30 0 0 {name=l69 lab=vss}
-T {wire load} 3010 -10 0 0 0.2 0.2 {}
-C {capa.sym} 3150 0 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 3150 -30 0 0 {name=l70 lab=deg4}
-C {lab_pin.sym} 3150 30 0 0 {name=l71 lab=vss}
-T {wire load} 3160 -10 0 0 0.2 0.2 {}
-C {capa.sym} 3300 0 0 0 {name=Cw7 m=1 value=10f}
-C {lab_pin.sym} 3300 -30 0 0 {name=l72 lab=pbias}
-C {lab_pin.sym} 3300 30 0 0 {name=l73 lab=vss}
-T {wire load} 3310 -10 0 0 0.2 0.2 {}

@@ -6,9 +6,7 @@ xbias iref ib_lna_a ib_lna_b ib_sub ib_ota ib_hold ib_trim ib_array v_mid vdd vs
 xarray sens_a sens_b ib_array vdd vss array_bias
 
 * INSTRUMENTATION AMPLIFIER
-xlna_a sens_a fb_a out_a ib_lna_a vdd vss lna
-xlna_b sens_b fb_b out_b ib_lna_b vdd vss lna
-xlna_fb out_a fb_a fb_b out_b vss lna_fb
+xcore sens_a sens_b out_a out_b ib_lna_a ib_lna_b vdd vss lna_core
 xsub sub_p sub_n out ib_sub vdd vss subtractor
 xsub_fb out_a out_b sub_n sub_p out vref vss sub_fb
 
@@ -20,8 +18,6 @@ xtrim hold_p hold_n sens_a sens_b ib_trim vdd vss trim_gm
 * WIRE LOADS, estimated
 cw_out_a out_a vss 20f
 cw_out_b out_b vss 20f
-cw_fb_a fb_a vss 10f
-cw_fb_b fb_b vss 10f
 cw_sub_p sub_p vss 10f
 cw_sub_n sub_n vss 10f
 cw_ota_out ota_out vss 10f

@@ -1,6 +1,7 @@
 # Recorded runs of the design review, too long for CI. Each run's output,
 # failures too, is kept in doc/runs/NAME.txt with the command and commit.
-# usage: tclsh scripts/record.tcl OUTDIR [NAME ...]
+# usage: tclsh scripts/record.tcl OUTDIR [NAME|GROUP ...]
+# The groups crossings and loop_mismatch name all runs of their kind.
 
 set runs {
     cal_loop_tt             {cal_loop --corner tt}
@@ -16,27 +17,66 @@ set runs {
     readout_fast_hot        {readout --corner fast_hot}
 }
 
+# CROSSINGS AND LOOP MISMATCH
+# Each block's shortest bench at the crossings of the specification's ranges,
+# and the three loops with 20 mismatch seeds at the locked corners.
+set review signoff/review/heron_review.toml
+set groups [dict create crossings {} loop_mismatch {}]
+set group_runs {}
+foreach corner {slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high} {
+    foreach bench {lna_loop sub_loop cal_loop headroom gain} {
+        set name ${bench}_$corner
+        lappend group_runs $name $review [list $bench --corner $corner --samples 0]
+        dict lappend groups crossings $name
+    }
+}
+foreach corner {tt slow_cold fast_hot} {
+    foreach bench {lna_loop sub_loop cal_loop} {
+        set name ${bench}_mismatch_$corner
+        lappend group_runs $name $review [list $bench --corner $corner --samples 20]
+        dict lappend groups loop_mismatch $name
+    }
+}
+
+set review_only [dict create]
+foreach name [concat {*}[dict values $groups]] {
+    dict set review_only $name 1
+}
+
 set outdir [lindex $argv 0]
 if {$outdir eq ""} {
-    puts stderr "usage: record.tcl OUTDIR \[NAME ...\]"
+    puts stderr "usage: record.tcl OUTDIR \[NAME|GROUP ...\]"
     exit 2
 }
-set wanted [lrange $argv 1 end]
+set wanted {}
+foreach word [lrange $argv 1 end] {
+    if {[dict exists $groups $word]} {
+        lappend wanted {*}[dict get $groups $word]
+    } else {
+        lappend wanted $word
+    }
+}
 file mkdir $outdir
 
 if {[catch {exec git rev-parse --short HEAD} commit]} {
     set commit "uncommitted"
 }
-if {![catch {exec git status --porcelain -- cells netlist benches rtl meas} dirty] && $dirty ne ""} {
+if {![catch {exec git status --porcelain -- cells netlist benches rtl meas layout signoff} dirty] && $dirty ne ""} {
     append commit " with uncommitted changes"
 }
 
-set failed 0
+set all {}
 foreach {name arguments} $runs {
-    if {[llength $wanted] && $name ni $wanted} {
+    lappend all $name signoff/heron.toml $arguments
+}
+lappend all {*}$group_runs
+
+set failed 0
+foreach {name config arguments} $all {
+    if {[llength $wanted] ? $name ni $wanted : [dict exists $review_only $name]} {
         continue
     }
-    set command [concat signoff sim signoff/heron.toml $arguments --out build/runs/$name]
+    set command [concat signoff sim $config $arguments --out build/runs/$name]
     puts "run $name: $command"
     set status ok
     if {[catch {exec {*}$command 2>@1} output]} {
