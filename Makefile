@@ -6,9 +6,9 @@ SEQ_VVP := build/rtl/heron_seq.vvp
 SIM := build/signoff/heron.sim
 RUNS := doc/runs
 
-.PHONY: tools all netlists rtl readout test tcltest signoff runs crossings loop-mismatch
+.PHONY: tools all netlists rtl readout test tcltest signoff runs crossings loop-mismatch layout layout-png
 
-all: netlists rtl
+all: netlists rtl layout
 
 # TOOLS
 # gnuplot is the one Debian package that the kit image lacks; the rest must be
@@ -38,6 +38,21 @@ build/cells/%.spice: cells/%.sch
 $(SEQ_VVP): rtl/heron_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Magic carries on past a script error, so the GDS is removed first and must
+# come back.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/lna_core.gds
+
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/lna_core.log 2>&1
+	@test -s $(LAYOUT_GDS) || { tail -20 build/layout/lna_core.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/img/lna_core_layout.png
 
 # MAIN JOB
 readout: tools all

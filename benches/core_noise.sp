@@ -3,6 +3,9 @@
 * noise is taken out by the post script, as in the readout's noise bench.
 .include benches/lib/tmos.spice
 .include benches/lib/sources.spice
+* the next stage is a schematic load here, not a part of the core
+.include build/cells/subtractor.spice
+.include build/cells/sub_fb.spice
 .csparam vdd_value={vdd}
 
 * SUPPLY AND REFERENCE
