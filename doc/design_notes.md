@@ -40,3 +40,20 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The drift bench lost its sequencer on `reset`.** After `alterparam` and `reset`, d_cosim came back with no ports. The bench now runs two readouts, at +2 mV and -2 mV, in one transient with one sequencer.
 - **The readout bench runs past its CPU budget under load.** It took 448 s at tt alone on the machine (`signoff sim signoff/heron.toml readout --corner tt` on the first commit's cells) but 533 to 654 s a corner in the CI runs of commits c1037ed, 82601ee and 2ed5833, where it shares the machine with the mismatch runs, against the plan's 10 minutes. The plan's fallback, the clock as an XSPICE digital oscillator, ran five times faster on calibrate but stopped at most corners with "time reversal in Icarus Shim VPI": d_cosim cannot take back a clock event when ngspice rejects the analog step after it. The clock stays an analog pulse, which places a breakpoint on each edge; edges of 1 us instead of 20 ns saved only about a quarter. This stays on the pending list.
 - **noise read the spectral plot instead of the totals.** Plot numbers are shared between analyses in one run (here noise2 was the spectra and noise3 the totals). The bench prints the current plot right after the analysis, which is the integrated one.
+
+## Drawn core
+
+- **Every device landed on the origin.** The kit's Magic generators (mos, res and cap draw procedures) reset the box and always draw at (0, 0), so the first placement gave 208 DRC errors. Each device is now drawn at the origin, selected and moved to its place, and the wiring is drawn 1000 um to the right and moved back at the end.
+- **The cell reported 43,543 um2.** The capacitor generator sets the cell's fixed bounding box to its own outline, which left a boundary layer at the origin. The script sets the fixed bounding box to the cell outline.
+- **Latch-up rules LU.2 and LU.3 failed** in the two-column arrays, whose inner diffusion edges were more than 15 um from the ring. A tap strip now runs down each middle channel.
+- **The amplifier came out 162 um wide,** because the 50 x 50 um Miller capacitor and a 48 um row of gain-stage devices set the outer column. C1 is drawn as two parallel 25 x 50 um halves, M8 as two parallel 4/16 devices, and the NMOS block is stacked 30 um wide, for 137.5 um.
+- **A 2 x 4 row of L = 19 segments is 125 um wide.** With end dummies it leaves no room for the outer column, so each common-centroid array is turned by 90 degrees: two columns of four (A B B A beside B A A B), with a dummy at both ends of each column. The centroid is shared in both directions.
+- **lna_fb landed 0.27 um and 0.8 um off.** `getcell` placed the subcells by a bounding box other than the one `select top cell` reports. Subcells are now placed by their origin.
+- **A GDS written after a DRC style change read as res_generic_po in LVS.** The layout script writes the GDS before any DRC style is set and never changes it.
+- **Via pads of 0.4 um broke the metal3 minimum area.** Stacked pads are now 0.5 um.
+- **R1a and R1b cannot share one centroid in one row.** With 49 units each at half-odd positions either side of R2, their centroids sit half a pitch (0.61 um) apart, while R1a + R1b and R2 are exactly centred. A linear gradient therefore cancels in the gain 1 + 2·R1/R2 and leaves about 1.2 um times the gradient in R1a/R1b.
+
+## Build
+
+- **xschem reported the leaves of lna_core as missing.** The kit's xschemrc does not search cells/, so the two lna instances and lna_fb netlisted as comments. The netlist rule appends cells/ to the symbol path, and the leaf symbols are primitives, so the core's netlist names the leaf subcircuits without copying them.
+- **A mismatch run of the loop benches ran the nominal point only.** `--samples 20` applies to rows that have samples, and the locked loop rows have none. The review configuration signoff/review/heron_review.toml adds loop rows with 20 samples and the four crossings of the specification's ranges, outside CI.
