@@ -7,7 +7,7 @@ cal_loop: calibration loop gain at the calibrated point, Tian probe between cal_
 Vsupply vsrc 0 dc {vdd}
 xsupply vsrc vdd 0 supply
 xvref vref 0 vref_src
-xiref iref 0 iref_src
+xiref iref vdd 0 iref_src
 vpreset preset 0 dc 0
 vcal cal 0 dc {vdd}
 

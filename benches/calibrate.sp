@@ -37,9 +37,9 @@ meas tran err_min min out_error from=t_from to=t_to
 let err = 1000 * max(abs(err_max), abs(err_min))
 echo "cal_error_mv = $&err"
 
-* hold excursion against the trim range of +/-0.3 V
+* hold excursion against the +/-0.35 V of full steering
 meas tran dhold find hold_diff at=t_to
-let share = 100 * abs(dhold) / 0.3
+let share = 100 * abs(dhold) / 0.35
 echo "hold_share_pct = $&share"
 
 * idle supply current without the arrays

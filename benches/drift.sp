@@ -14,7 +14,7 @@ xdut2 vdd 0 iref2 vref2 sens_a2 sens_b2 out2 preset cal heron_readout
 xsens_a2 sens_a2 temp_a2 0 tmos
 xsens_b2 sens_b2 temp_b 0 tmos
 xvref2 vref2 0 vref_src
-xiref2 iref2 0 iref_src
+xiref2 iref2 vdd 0 iref_src
 cload2 out2 0 10p
 
 * FORCED OFFSETS, in mV at array A

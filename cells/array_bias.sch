@@ -22,12 +22,12 @@ C {lab_pin.sym} 320 230 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 320 200 0 0 {name=l8 lab=vss}
 T {1:1 sink, W/L=1 so it stays saturated at 0.15 V} 340 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0 L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0 L=20 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l9 lab=pd0}
 C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 20 -200 0 0 {name=l12 lab=vdd}
-T {W/L=1: 0.27 V overdrive, 36 um2 for 0.5% match} 40 -220 0 0 0.2 0.2 {}
+T {480 um2 at L=20: flicker and mismatch fall with L, W/L=1.2 keeps the overdrive} 40 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MPC0 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -20 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 20 -80 0 0 {name=l14 lab=pd0}
@@ -39,18 +39,18 @@ C {lab_pin.sym} 300 -80 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 300 -20 0 0 {name=l18 lab=nref}
 C {lab_pin.sym} 280 -50 0 0 {name=l19 lab=vss}
 T {190 kOhm: I*R sets the mirror Vds, leaving MN2 its own margin} 320 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPA L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPA L=20 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l20 lab=pda}
 C {lab_pin.sym} 620 -230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 620 -200 0 0 {name=l23 lab=vdd}
-T {array A source} 640 -220 0 0 0.2 0.2 {}
+T {array A source, its flicker goes straight into 1/gm of the array} 640 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MPCA L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -20 0 0 {name=l24 lab=sens_a}
 C {lab_pin.sym} 620 -80 0 0 {name=l25 lab=pda}
 C {lab_pin.sym} 580 -50 0 0 {name=l26 lab=nref}
 C {lab_pin.sym} 620 -50 0 0 {name=l27 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPB L=6 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPB L=20 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -170 0 0 {name=l28 lab=pdb}
 C {lab_pin.sym} 920 -230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 880 -200 0 0 {name=l30 lab=vbp}

@@ -55,6 +55,29 @@ proc noise::instance_total {totals instance} {
     return [expr {sqrt($sum)}]
 }
 
+# LOUDEST DEVICES
+# Output noise of each device, loudest first, as {device value} pairs. The
+# device is named by its instance path, and devices under the listed bench
+# instances are left out.
+proc noise::contributors {totals count {instances {}}} {
+    set devices {}
+    dict for {name value} $totals {
+        if {![string match "onoise_total.m.*" $name]} {
+            continue
+        }
+        set parent [string range $name 0 [expr {[string last . $name] - 1}]]
+        if {[dict exists $totals $parent]} {
+            continue
+        }
+        set device [string range $parent [string length "onoise_total.m."] end]
+        if {[lindex [split $device .] 0] in $instances} {
+            continue
+        }
+        lappend devices [list $device $value]
+    }
+    return [lrange [lsort -real -decreasing -index 1 $devices] 0 [expr {$count - 1}]]
+}
+
 # INPUT-REFERRED NOISE
 # Output noise without the listed bench instances, over the mean band gain.
 proc noise::input_referred {totals instances gain} {

@@ -8,3 +8,9 @@ set readout [noise::input_referred $totals {xsens_a xsens_b} $gain]
 
 puts [format "arrays_uv = %.4f" [expr {$arrays * 1e6}]]
 puts [format "noise_uv = %.4f" [expr {$readout * 1e6}]]
+
+# LOUDEST DEVICES AT THE OUTPUT
+foreach entry [noise::contributors $totals 8 {xsens_a xsens_b}] {
+    lassign $entry device value
+    puts [format "contributor %-28s %.3f mV at out" $device [expr {$value * 1000}]]
+}

@@ -9,6 +9,8 @@ set runs {
     calibrate_minus2_tt     {calibrate --corner tt --samples 0 --at offset_mv=-2}
     calibrate_plus2_slow    {calibrate --corner slow_cold --samples 0 --at offset_mv=2}
     calibrate_minus2_slow   {calibrate --corner slow_cold --samples 0 --at offset_mv=-2}
+    calibrate_plus6sigma_slow   {calibrate --corner slow_cold --samples 0 --at offset_mv=3.23}
+    calibrate_minus6sigma_slow  {calibrate --corner slow_cold --samples 0 --at offset_mv=-3.23}
     drift_gmin15_fast_hot   {drift --corner fast_hot}
     drift_gmin12_fast_hot   {drift --corner fast_hot --at gmin_value=1e-12}
     headroom_slow_cold      {headroom --corner slow_cold}

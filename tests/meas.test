@@ -80,6 +80,16 @@ test noise-referred {5 mV total less 3 mV of arrays is 4 mV, over a gain of 1000
     format %.6g [noise::input_referred $totals {xsens_a xsens_b} 1000]
 } -result 4e-06
 
+test noise-contributors {devices loudest first, without their own lines} -body {
+    set totals [noise::read_totals [file join $cases noise_totals.txt]]
+    noise::contributors $totals 2
+} -result {{xdut.xlna_a.m1 4.000000e-03} {xsens_a.xm1 3.000000e-03}}
+
+test noise-contributors-bench {bench instances are left out} -body {
+    set totals [noise::read_totals [file join $cases noise_totals.txt]]
+    noise::contributors $totals 5 {xsens_a xsens_b}
+} -result {{xdut.xlna_a.m1 4.000000e-03}}
+
 test noise-gain-mean {the band gain is the mean of the file} -body {
     noise::mean_gain [file join $cases gain_band.txt]
 } -result 1000.0

@@ -9,5 +9,5 @@ xdut vdd 0 iref vref sens_a sens_b out preset cal heron_readout
 xsens_a sens_a temp_a 0 tmos
 xsens_b sens_b temp_b 0 tmos
 xvref vref 0 vref_src
-xiref iref 0 iref_src
+xiref iref vdd 0 iref_src
 cload out 0 10p

@@ -13,8 +13,10 @@ Vref src vss dc 0.9
 Rs src vref 2k noisy=0
 .ends vref_src
 
-* iref, 1 uA with 50 MOhm of parallel resistance, from outside the readout supply
-.subckt iref_src iref vss
+* iref, 1 uA with 50 MOhm of output resistance to vdd, as from an on-chip
+* reference, so supply ripple reaches the bias. The 1 uA itself is drawn from
+* outside the readout supply, which keeps it out of the idle current.
+.subckt iref_src iref vdd vss
 Iref vss iref dc 1u
-Rp iref vss 50meg noisy=0
+Rp vdd iref 50meg noisy=0
 .ends iref_src
