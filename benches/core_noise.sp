@@ -14,9 +14,9 @@ xsupply vsrc vdd 0 supply
 xvref vref 0 vref_src
 
 * ARRAYS
-* 1 uA from array_bias plus the pedestal of trim_gm at mid-scale
-iarray_a vdd sens_a dc 1.1u
-iarray_b vdd sens_b dc 1.1u
+* 1 uA from array_bias plus the 125 nA pedestal of trim_gm at mid-scale
+iarray_a vdd sens_a dc 1.125u
+iarray_b vdd sens_b dc 1.125u
 xsens_a sens_a temp_a 0 tmos
 xsens_b sens_b temp_b 0 tmos
 vtemp_a temp_a 0 dc 0 ac 1

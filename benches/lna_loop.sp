@@ -6,9 +6,9 @@ Vsupply source 0 {vdd}
 Rsupply source vdd 2 noisy=0
 
 * ARRAYS
-Iarray_a vdd sens_a dc 1.1u
+Iarray_a vdd sens_a dc 1.125u
 Rarray_a vdd sens_a 1g noisy=0
-Iarray_b vdd sens_b dc 1.1u
+Iarray_b vdd sens_b dc 1.125u
 Rarray_b vdd sens_b 1g noisy=0
 xtmos_a sens_a temp_a 0 tmos
 xtmos_b sens_b temp_b 0 tmos
