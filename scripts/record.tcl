@@ -1,7 +1,7 @@
 # Recorded runs of the design review, too long for CI. Each run's output,
 # failures too, is kept in doc/runs/NAME.txt with the command and commit.
 # usage: tclsh scripts/record.tcl OUTDIR [NAME|GROUP ...]
-# The groups crossings and loop_mismatch name all runs of their kind.
+# The groups crossings, loop_mismatch and trim_range name all runs of their kind.
 
 set runs {
     cal_loop_tt             {cal_loop --corner tt}
@@ -21,9 +21,10 @@ set runs {
 
 # CROSSINGS AND LOOP MISMATCH
 # Each block's shortest bench at the crossings of the specification's ranges,
-# and the three loops with 20 mismatch seeds at the locked corners.
+# the three loops with 20 mismatch seeds at the locked corners, and the trim
+# range at the locked corners.
 set review signoff/review/heron_review.toml
-set groups [dict create crossings {} loop_mismatch {}]
+set groups [dict create crossings {} loop_mismatch {} trim_range {}]
 set group_runs {}
 foreach corner {slow_cold_high_supply fast_hot_low_supply slow_passives_low fast_passives_high} {
     foreach bench {lna_loop sub_loop cal_loop headroom gain} {
@@ -38,6 +39,9 @@ foreach corner {tt slow_cold fast_hot} {
         lappend group_runs $name $review [list $bench --corner $corner --samples 20]
         dict lappend groups loop_mismatch $name
     }
+    set name trim_range_$corner
+    lappend group_runs $name $review [list trim_range --corner $corner]
+    dict lappend groups trim_range $name
 }
 
 set review_only [dict create]

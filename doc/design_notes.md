@@ -22,13 +22,32 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **The combined offset of cal_ota and cal_hold started at 3.95 mV sigma.** Larger pairs, mirrors and bias units brought it to 1.61 mV (cal_ota alone 1.43 mV).
 - **cal_ota's gain is 2.6 to 3.1, not the plan's 5.** The division in cal_hold sets the crossover instead (113 to 134 Hz, phase margin 67 to 71 degrees).
 - **v_mid is 0.9 V, not 1.1 V.** With hold_p near 1.45 V at 1.62 V, trim_gm's pair and its PMOS output mirror had no headroom. trim_gm's pair is nfet_01v8_lvt so that its tails keep saturation at the low end of the hold range.
-- **The offset before calibration is 0.71 mV sigma (20 seeds at tt), twice the plan's 0.36 mV.** The trim range of about +/-2.9 mV at slow_cold therefore covers about 4 sigma instead of 6. Every seed of the mismatch runs still calibrates at all three corners; the shortfall stays on the pending list.
+- **The offset before calibration was 0.71 mV sigma (20 seeds at tt), twice the plan's 0.36 mV.** The trim range of about +/-2.9 mV at slow_cold covered about 4 sigma instead of 6. The larger array mirror brought the spread to 0.54 mV, and the trim tails and G_T went up by 1.25 together (tails of five 4/20 fingers against a diode of four, degeneration 0.8 of the first), so full steering now gives +3.89 and -4.17 mV at slow_cold, 7.2 sigma.
+- **The enlarged pedestal sink cost 9 dB of supply rejection.** A 20/20 sink has a higher output conductance than the first 1/20 one, and its drain followed vdd through the pedestal diode while the tails' drains were held, so psrr fell from 77 to 68 dB at every corner (63.1 dB at slow_cold, seed 18, under mismatch) and the trim gained a systematic offset of -0.18 to -0.42 mV. Array B now takes half of each pair branch through two one-finger mirrors. The two branches always sum to twice I_ped, so array B gets exactly I_ped whatever the hold difference, and psrr is 105 to 137 dB.
+- **A cascode on the pedestal sink stalled power-up.** With its gate on hold_n or on ibias, every power-up transient at tt and fast_hot stopped in the first 30 ns with a time step too small on the array node, because the gate sits near 0 V at start-up. The cascode was dropped with the sink.
 
 ## Bias
+
+- **The array mirror's output devices carried 82% of the noise power.** The 6/6 um sources gave 1.35 mV each at out, 2.1 uV input-referred at tt. They are now 24/20 um (four 6 um fingers, 480 um2), since flicker and mismatch fall with L in these models and W/L = 1.2 keeps the overdrive and the headroom. They now give 0.40 mV each at out and the readout 0.86 uV at tt.
+- **Returning iref's 50 MOhm to vdd barely moved psrr** (+0.04 to +0.07 dB on the first cells), because the reference ripple reaches both arrays alike and shows only through mismatch. It adds about 24 nA through the resistor and raises the bias by about 3.6%.
 
 - **Bias ratios set by fingers were off by 15%.** Two and one 1.5 um fingers gave 0.43 and 0.21 uA against a four-finger 1 uA reference. bias_gen now uses copies of one 1.5/6 unit (0.1 uA is the same width at L = 15).
 - **The array mirror had 22 mV of saturation margin at slow_cold.** The self-bias resistor was drawn at 48 kOhm instead of 160 kOhm (the sheet resistance was applied to the wrong length). It went to 240 kOhm, which gave at least 64 mV on every device with the typical resistor corner.
 - **With res high at slow_cold, the array mirror's sink had only 38.5 mV.** The larger self-bias drop pulled its drain down to 0.14 V. The resistor is now 190 kOhm, which leaves at least 74 mV on every device of array_bias and trim_gm over the headroom sweep at slow_cold.
+
+## Noise contributors at tt
+
+The largest devices in the noise bench's per-device totals at tt, on the schematic core (`signoff sim signoff/heron.toml noise --corner tt --schematic` on commit d64ec1a). The readout's input-referred noise is 0.857 uV there and 0.853 uV on the extracted core. Out carries 1000 times the input.
+
+| device | mV at out |
+|---|---|
+| array_bias MPA, MPB | 0.395 each |
+| lna M2 (inp side of the pair), A and B | 0.237 each |
+| lna M1 (inn side of the pair), A and B | 0.236 each |
+| lna M4 (mirror load), A and B | 0.177 each |
+| trim_gm M8, the largest trim device | 0.092 |
+
+Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_gm pedestal sink and tail 0.312 and 0.266 mV.
 
 ## Benches
 
