@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below came with a failing case worked by hand; a second review of
-the plan added cases 10 and 11. The table keeps the case, what it would have
-cost, what was done, and the run that covers it. Runs named ``doc/runs/...``
-are recorded by ``make runs``; the others run in CI through ``signoff run``.
+Each finding below came with a failing case worked by hand. A second review of
+the plan added cases 10 and 11, and a third, after the first cut, cases 12 to
+18. Cases 12 to 14 were measured on the first cut's schematics, while 15 to 18
+concern the model and the recalibration, which are not built yet. The table
+keeps the case, what it would have cost, what was done, and the run that covers
+it. Runs named ``doc/runs/...`` are recorded by ``make runs``, ``make
+crossings`` and ``make loop-mismatch``. The others run in CI through ``signoff
+run``.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +123,124 @@ are recorded by ``make runs``; the others run in CI through ``signoff run``.
        limit), so codes 1 to 7 are to be 0.5 to 3.5 s in 0.5 s steps. Not
        built yet.
      - not yet run (signoff/pending: recalibration_interval).
+   * - 12
+     - The array mirror's output devices (6/6 um PMOS at 1 uA) carry 82% of
+       the noise power, 1.35 mV each at out, so the readout gives 2.1 uV
+       input-referred at tt.
+     - stretch missed, budget wrong
+     - The array sources are 24/20 um (480 um2, thirteen times the area), and
+       the trim_gm tails are wider. They now give 0.40 mV each at out, and
+       the readout 0.86 uV at tt. Every array_bias and trim_gm device keeps at
+       least 96.8 mV of saturation margin over the headroom sweep at
+       slow_cold.
+     - noise at three corners and noise_stretch at tt in CI, on the extracted
+       core; the per-device totals at tt are in doc/design_notes.md.
+   * - 13
+     - The bench's iref returned its 50 MOhm to vss, so supply ripple never
+       reached the bias as from an on-chip reference.
+     - figures optimistic
+     - iref's output resistance goes to vdd. On the first cells psrr moved by
+       +0.04 to +0.07 dB only, since the ripple reaches both arrays alike.
+     - psrr and psrr_mismatch in CI.
+   * - 14
+     - The trim range is the pair's full-steer limit (+/-2.86 mV at
+       slow_cold), about 5 sigma of the offset spread.
+     - row missed at 6 sigma
+     - The trim tails and G_T went up by 1.25 together, with the degeneration
+       at 0.8. Array B now takes half of each pair branch instead of a
+       separate pedestal sink, which had cost 9 dB of psrr. Full steering
+       gives +3.89 and -4.17 mV at slow_cold, 7.2 sigma of the 0.54 mV
+       spread, and 8.3 and 9.2 sigma at tt and fast_hot.
+     - calibrate at slow_cold with 3.23 mV (6 sigma) forced, both signs
+       (doc/runs/calibrate_plus6sigma_slow.txt,
+       calibrate_minus6sigma_slow.txt); headroom; cal_loop and drift in CI.
+   * - 15
+     - A model integrator written as +G_cal·(out - vref) runs away: hold_p
+       reaches a rail about 4 ms into CAL, while an operating point and .ac
+       still give the right gain.
+     - function wrong, not caught
+     - The model's integrator is to be -G_cal·(out - vref) with G_cal a
+       positive magnitude, and its bench is to calibrate the model from
+       power-up at +2 and -2 mV and fail unless out is within 30 mV of vref
+       at the hold edge. Not built yet: there is no model.
+     - not yet run (signoff/pending: model).
+   * - 16
+     - Hold leakage fitted from a short nominal transient is either near zero
+       or the settling droop, so long model records are off by a factor of
+       ten.
+     - figures wrong
+     - The model bench is to fit the differential leakage from the currents
+       into sources holding the pair at its +/-2 mV calibrated points, plus
+       the stated 50 fA, and print the model's 0.5 s drift beside the
+       transistors'. Not built yet.
+     - not yet run (signoff/pending: model).
+   * - 17
+     - A recalibration retried every 0.25 s can be deferred without bound, so
+       13 to 20 s of motion at fast_hot rails out while ready is high.
+     - function wrong
+     - ready is to fall once a recalibration is one interval overdue, until
+       one has run. Not built yet: heron_seq has no recalibration.
+     - not yet run (signoff/pending: recalibration, sequencer_bench).
+   * - 18
+     - An input arriving during a 62.5 ms recalibration is half stored,
+       leaving out up to 46 mV off vref when the hand leaves.
+     - function wrong
+     - The recalibration CAL is to be 48 cycles (11.7 ms) while the power-up
+       CAL stays 256, and a recalibration followed within 0.5 s by motion is
+       to be repeated. Not built yet.
+     - not yet run (signoff/pending: recalibration, sequencer_bench).
+
+Crossings and loop mismatch
+---------------------------
+
+Before the corners were closed, each block's shortest bench (lna_loop,
+sub_loop, cal_loop, headroom and the held gain) was run once at the four
+crossings of the specification's ranges: ss at 1.98 V and -20 C, ff at 1.62 V
+and 70 C, and ss and ff with res and cap at the other extreme
+(``make crossings``, commit d64ec1a, doc/runs/*_slow_cold_high_supply.txt,
+*_fast_hot_low_supply.txt, *_slow_passives_low.txt and
+*_fast_passives_high.txt). Every block worked and every row held, so no
+crossing became a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - LNA pm, deg
+     - Subtractor pm, deg
+     - Calibration loop pm, deg
+     - Headroom, mV
+     - Gain, dB
+   * - ss, 1.98 V, -20 C
+     - 72.9
+     - 79.1
+     - 69.3
+     - 144.5
+     - 59.93
+   * - ff, 1.62 V, 70 C
+     - 55.9
+     - 77.1
+     - 64.2
+     - 136.1
+     - 59.85
+   * - ss, res and cap low
+     - 61.7
+     - 76.2
+     - 63.6
+     - 110.1
+     - 59.90
+   * - ff, res and cap high
+     - 67.0
+     - 79.8
+     - 69.3
+     - 188.5
+     - 59.96
+
+The three loops were also run with 20 mismatch seeds at tt, slow_cold and
+fast_hot (``make loop-mismatch``, commit d64ec1a, doc/runs/*_mismatch_*.txt).
+The worst phase margins were 53.8 degrees for the LNAs (fast_hot, common-mode
+loop), 76.7 degrees for the subtractor (fast_hot) and 63.1 degrees for the
+calibration loop (fast_hot). The loop benches run the lna and lna_fb
+schematics with estimated inner wire loads, since a loop probe needs a break
+that the drawn core does not have.
+

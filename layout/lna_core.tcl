@@ -2,21 +2,10 @@ source layout/lna.tcl
 source layout/lna_fb.tcl
 
 namespace eval core {
+    namespace path ::shapes
     variable gap 12.0      ;# between the two LNAs, for the feedback wires
     variable drop 1.0      ;# from the LNAs down to the string
     variable turn 5.0      ;# where the LNA ports leave their own layer
-}
-
-proc core::num {value} {
-    return [format %.3f $value]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    set xs [lsort -real [list $x1 $x2]]
-    set ys [lsort -real [list $y1 $y2]]
-    box values [num [lindex $xs 0]]um [num [lindex $ys 0]]um \
-        [num [lindex $xs 1]]um [num [lindex $ys 1]]um
-    paint $layer
 }
 
 # Straight wire between two points on one axis, ends squared off by half its width
@@ -114,7 +103,7 @@ foreach {side sign} {a -1 b 1} {
         set x_turn [expr {$sign * $core::turn}]
         set x_down [expr {($fx1 + $fx2) / 2.0}]
         set width [expr {$fx2 - $fx1}]
-        core::rect $pin_layer $x_edge $y1 $x_turn $y2
+        shapes::rect $pin_layer $x_edge $y1 $x_turn $y2
         core::stack $x_turn $y $pin_layer $layer
         core::wire $layer $x_turn $y $x_down $y $width
         core::wire $layer $x_down $y $x_down $fy2 $width
@@ -129,7 +118,7 @@ foreach {side sign} {a -1 b 1} {
 # Rails joined across the gap; the string's vss strip tied up to the vss rails
 foreach rail {vdd vss} {
     lassign [core::lna_port a $rail] layer x1 y1 x2 y2
-    core::rect $layer $x2 $y1 [expr {-$x2}] $y2
+    shapes::rect $layer $x2 $y1 [expr {-$x2}] $y2
     set $rail [list $layer [expr {$x2 - 1.0}] $y1 [expr {-$x2 + 1.0}] $y2]
 }
 lassign [core::lna_port a vss] rail_layer - rail_y1
@@ -138,7 +127,7 @@ foreach x {-40 -10 10 40} {
     set x [expr {$x < 0 ? $x - $core::gap / 2.0 : $x + $core::gap / 2.0}]
     core::stack $x [expr {$rail_y1 + 0.2}] $rail_layer m1
     core::stack $x [expr {$strip_y2 - 0.2}] $strip_layer m1
-    core::rect m1 [expr {$x - 1.0}] [expr {$strip_y2 - 0.4}] [expr {$x + 1.0}] [expr {$rail_y1 + 0.4}]
+    shapes::rect m1 [expr {$x - 1.0}] [expr {$strip_y2 - 0.4}] [expr {$x + 1.0}] [expr {$rail_y1 + 0.4}]
 }
 
 # PORTS

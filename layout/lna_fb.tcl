@@ -1,4 +1,7 @@
+source layout/shapes.tcl
+
 namespace eval lna_fb {
+    namespace path ::shapes
     variable pitch 1.17          ;# res_high_po_0p69 units side by side
     variable units 52            ;# slots on each side of the centre line
     variable head_in 4.695       ;# metal1 of each head, from the unit's middle
@@ -8,18 +11,6 @@ namespace eval lna_fb {
     variable cross {8.9 9.7}     ;# fb_a and fb_b change sides here
     variable port_x {3.0 1.8}    ;# out and fb ports either side of the centre line
     variable top 11.0
-}
-
-proc lna_fb::num {value} {
-    return [format %.3f $value]
-}
-
-proc lna_fb::rect {layer x1 y1 x2 y2} {
-    set xs [lsort -real [list $x1 $x2]]
-    set ys [lsort -real [list $y1 $y2]]
-    box values [num [lindex $xs 0]]um [num [lindex $ys 0]]um \
-        [num [lindex $xs 1]]um [num [lindex $ys 1]]um
-    paint $layer
 }
 
 proc lna_fb::slot_x {side k} {
@@ -118,7 +109,7 @@ proc draw_lna_fb {} {
     # R2
     set x_l0 [lna_fb::slot_x L 0]
     set x_r0 [lna_fb::slot_x R 0]
-    lna_fb::rect m1 [expr {$x_l0 - 0.295}] -$head_out [expr {$x_r0 + 0.295}] -$head_in
+    shapes::rect m1 [expr {$x_l0 - 0.295}] -$head_out [expr {$x_r0 + 0.295}] -$head_in
 
     # FEEDBACK NODES
     # fb_a is the top of R2's right unit and fb_b of its left one; each takes
@@ -132,15 +123,15 @@ proc draw_lna_fb {} {
         set x_far [lna_fb::slot_x $side $far]
         lna_fb::stack $x_far 1
         lna_fb::stack $x_r2 1
-        lna_fb::rect m3 [expr {$x_far - 0.17}] 5.68 [expr {$x_far + 0.17}] [expr {$track + 0.17}]
-        lna_fb::rect m3 [expr {min($x_far, $x_r2) - 0.17}] [expr {$track - 0.17}] \
+        shapes::rect m3 [expr {$x_far - 0.17}] 5.68 [expr {$x_far + 0.17}] [expr {$track + 0.17}]
+        shapes::rect m3 [expr {min($x_far, $x_r2) - 0.17}] [expr {$track - 0.17}] \
             [expr {max($x_far, $x_r2) + 0.17}] [expr {$track + 0.17}]
-        lna_fb::rect m3 [expr {$x_r2 - 0.17}] 5.68 [expr {$x_r2 + 0.17}] $y_cross
+        shapes::rect m3 [expr {$x_r2 - 0.17}] 5.68 [expr {$x_r2 + 0.17}] $y_cross
         lna_fb::via2 $x_r2 $y_cross
-        lna_fb::rect m2 [expr {min($x_r2, $x_port) - 0.23}] [expr {$y_cross - 0.19}] \
+        shapes::rect m2 [expr {min($x_r2, $x_port) - 0.23}] [expr {$y_cross - 0.19}] \
             [expr {max($x_r2, $x_port) + 0.23}] [expr {$y_cross + 0.19}]
         lna_fb::via2 $x_port $y_cross
-        lna_fb::rect m3 [expr {$x_port - 0.17}] $y_cross [expr {$x_port + 0.17}] $top
+        shapes::rect m3 [expr {$x_port - 0.17}] $y_cross [expr {$x_port + 0.17}] $top
     }
 
     # OUTPUTS
@@ -150,11 +141,11 @@ proc draw_lna_fb {} {
     foreach {side x_port} [list L -$out_x R $out_x] {
         set x_far [lna_fb::slot_x $side 49]
         lna_fb::stack $x_far -1
-        lna_fb::rect m3 [expr {$x_far - 0.17}] -5.68 [expr {$x_far + 0.17}] -[expr {$track - 0.17}]
-        lna_fb::rect m3 [expr {min($x_far, $x_port) - 0.17}] -[expr {$track - 0.17}] \
+        shapes::rect m3 [expr {$x_far - 0.17}] -5.68 [expr {$x_far + 0.17}] -[expr {$track - 0.17}]
+        shapes::rect m3 [expr {min($x_far, $x_port) - 0.17}] -[expr {$track - 0.17}] \
             [expr {max($x_far, $x_port) + 0.17}] -[expr {$track + 0.17}]
         lna_fb::via3 $x_port -$track
-        lna_fb::rect m4 [expr {$x_port - 0.15}] -$track [expr {$x_port + 0.15}] $top
+        shapes::rect m4 [expr {$x_port - 0.15}] -$track [expr {$x_port + 0.15}] $top
     }
 
     # VSS
@@ -163,15 +154,15 @@ proc draw_lna_fb {} {
         foreach side {L R} {
             set x_inner [lna_fb::slot_x $side 50]
             set s [expr {$side eq "L" ? -1 : 1}]
-            lna_fb::rect m1 [expr {$s * $edge}] [expr {$sign * $head_in}] \
+            shapes::rect m1 [expr {$s * $edge}] [expr {$sign * $head_in}] \
                 [expr {$x_inner - $s * 0.295}] [expr {$sign * $head_out}]
         }
     }
     foreach s {-1 1} {
-        lna_fb::rect viali [expr {$s * $ring_out}] -6.0 [expr {$s * $ring_in}] 6.0
-        lna_fb::rect m1 [expr {$s * $edge}] -$head_out [expr {$s * ($ring_in - 0.23)}] [lindex $strip 1]
+        shapes::rect viali [expr {$s * $ring_out}] -6.0 [expr {$s * $ring_in}] 6.0
+        shapes::rect m1 [expr {$s * $edge}] -$head_out [expr {$s * ($ring_in - 0.23)}] [lindex $strip 1]
     }
-    lna_fb::rect m1 -$edge [lindex $strip 0] $edge [lindex $strip 1]
+    shapes::rect m1 -$edge [lindex $strip 0] $edge [lindex $strip 1]
 
     # PORTS
     set ports [dict create]
@@ -184,7 +175,7 @@ proc draw_lna_fb {} {
     dict set ports vss [list m1 -$edge [lindex $strip 0] $edge [lindex $strip 1]]
     dict for {name port} $ports {
         lassign $port layer x1 y1 x2 y2
-        lna_fb::rect $layer $x1 $y1 $x2 $y2
+        shapes::rect $layer $x1 $y1 $x2 $y2
         label $name c $layer
         port make
     }
