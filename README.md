@@ -19,47 +19,61 @@ Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-i
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/heron.toml` on commit c1037ed (2026-12-22), on the schematics with estimated wire loads: no layout is drawn yet. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
+Every figure below is from one run of `.ci/run` in a fresh clone of commit 06dc082 with an empty HOME (2026-12-23, 945 s on 8 cores), which ran `signoff run` on signoff/heron.toml and signoff/lna_core.toml. The view is the netlist that the row's bench simulated. "extracted" means that the two LNAs and their feedback string are the drawn lna_core, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics with estimated inner wire loads. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| function_typical: held chopped gain from power-up | 59 to 61 dB | 59.91 dB | tt | met |
-| function: the same at every corner | 59 to 61 dB | 59.85 dB | fast_hot | met |
-| gain: differential gain, 0.5 to 5 Hz | 59 to 61 dB | 59.85 dB | fast_hot | met |
-| noise: input-referred, 0.5 to 5 Hz, from .noise | at most 3 uV | 2.27 uV | fast_hot | met |
-| noise_stretch | at most 1.5 uV | 2.08 uV | tt | missed, stretch (printed, gates nothing) |
-| psrr: input-referred at 1 kHz | at least 60 dB | 77.1 dB | slow_cold | met |
-| psrr_mismatch | at least 60 dB | 67.5 dB | slow_cold, seed 16 | met |
-| psrr_1meg_stretch | at least 40 dB | 18.1 dB | fast_hot | missed, stretch (printed, gates nothing) |
-| cal_error: out from vref after the switches open | at most 30 mV | 0.29 mV | slow_cold | met |
-| cal_error_mismatch | at most 30 mV | 4.22 mV | fast_hot, seed 10 | met |
-| offset_precal: offset before calibration, sigma | none | 0.71 mV | tt, 20 seeds | measured |
-| hold_time: calibration held after reset release | at most 150 ms | 70.3 ms | tt | met |
-| drift: out over 0.5 s of hold, +2 and -2 mV of offset, 50 fA of leakage mismatch | at most 60 mV | 16.6 mV | fast_hot | met |
-| supply_current: without arrays and reference | at most 40 uA | 19.5 uA | tt | met |
-| lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 55.9 deg | fast_hot, common mode | met |
-| subtractor_stability | at least 45 deg | 77.1 deg | fast_hot | met |
-| cal_loop_stability: at the calibrated point | at least 45 deg | 67.0 deg | fast_hot | met |
-| model_agreement, model_gain | | | | pending: the Verilog-A model is not built |
-| sequencer_bench, sequencer_reset | | | | pending: the sequencer bench is not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | | | | pending: the logic flow is not built |
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| function_typical: held chopped gain from power-up | 59 to 61 dB | 59.92 dB | tt | extracted | met |
+| function: the same at every corner | 59 to 61 dB | 59.86 dB | fast_hot | extracted | met |
+| gain: differential gain, 0.5 to 5 Hz | 59 to 61 dB | 59.86 dB | fast_hot | extracted | met |
+| noise: input-referred, 0.5 to 5 Hz, from .noise | at most 3 uV | 0.93 uV | fast_hot | extracted | met |
+| noise_stretch | at most 1.5 uV | 0.85 uV | tt | extracted | met (stretch) |
+| psrr: input-referred at 1 kHz | at least 60 dB | 105.0 dB | slow_cold | extracted | met |
+| psrr_mismatch | at least 60 dB | 69.8 dB | slow_cold, seed 18 | extracted | met |
+| psrr_1meg_stretch | at least 40 dB | 19.8 dB | slow_cold | extracted | missed, stretch (printed, gates nothing) |
+| cal_error: out from vref after the switches open | at most 30 mV | 0.29 mV | slow_cold | extracted | met |
+| cal_error_mismatch | at most 30 mV | 6.15 mV | fast_hot, seed 14 | extracted | met |
+| offset_precal: offset before calibration, sigma | none | 0.48 mV | tt, 20 seeds | extracted | measured |
+| hold_time: calibration held after reset release | at most 150 ms | 70.3 ms | tt | extracted | met |
+| drift: out over 0.5 s of hold, +2 and -2 mV of offset, 50 fA of leakage mismatch | at most 60 mV | 20.4 mV | fast_hot | extracted | met |
+| supply_current: without arrays and reference | at most 40 uA | 20.2 uA | tt | extracted | met |
+| lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 55.9 deg | fast_hot, common mode | schematic | met |
+| subtractor_stability | at least 45 deg | 77.1 deg | fast_hot | schematic | met |
+| cal_loop_stability: at the calibrated point | at least 45 deg | 64.5 deg | fast_hot | extracted | met |
+| core_noise: the drawn core alone, input-referred, from .noise | at most 3 uV | 0.67 uV | fast_hot | extracted | met |
+| lna_core DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | 0 errors, match | | drawn | met |
+| model_agreement, model_gain | | | | | pending: the Verilog-A model is not built |
+| sequencer_bench, sequencer_reset | | | | | pending: the sequencer bench is not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | | | | | pending: the logic flow is not built |
 
-Other figures of the same run: the hand-motion pulse gives 46.9 to 47.2 mV peak to peak at out, the calibration loop crosses over at 113 to 134 Hz, each LNA's closed-loop bandwidth is 2.8 to 3.5 kHz, and the readout bench took 629 to 654 s of CPU a corner (533 to 570 s in the CI runs of commits 82601ee and 2ed5833, whose figures are otherwise the same). Recorded design-review runs (doc/runs/, commit 95ef286) give cal_error of 0.16 to 0.41 mV with +2 mV and -2 mV forced at tt and slow_cold and no crossing of vref by more than 50 mV during calibration, drift of 16.6 mV at gmin 1e-15 against 122 mV at gmin 1e-12, and at least 74 mV of saturation margin on every array_bias and trim_gm device at slow_cold.
+signoff/lna_core.toml ends SIGNOFF PASS, with the planted layout fault (one input-pair segment with its gate on inp) caught by LVS. signoff/heron.toml ends SIGNOFF OPEN, open only for the rows of the model, the sequencer bench and the flow, with the planted circuit fault (cal_ota's inputs swapped) caught by cal_error.
 
-What is not met or not built is listed in signoff/pending, which `make test` prints: the model, recalibration, the sequencer bench and flow, the drawn core and its layout, the planted layout, logic and model faults, the datasheet, the trim range's 6-sigma coverage, and the readout bench's CPU budget.
+Other figures of the same run: the hand-motion pulse gives 46.9 to 47.3 mV peak to peak at out, the calibration loop crosses over at 136 to 161 Hz, each LNA's closed-loop bandwidth is 2.9 to 3.5 kHz, and the readout bench took 685 to 706 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). The trim range at full steering is +3.89 and -4.17 mV at slow_cold, +4.44 and -4.84 mV at tt and +4.98 and -5.47 mV at fast_hot (doc/runs/trim_range_*.txt, commit df3973c), which is 7.2 times the 0.54 mV offset sigma that 20 seeds give at slow_cold on the schematic core. Calibration with 3.23 mV (6 sigma) forced at slow_cold leaves 0.12 and 0.45 mV at out for the two signs (doc/runs/calibrate_plus6sigma_slow.txt and calibrate_minus6sigma_slow.txt, commit d64ec1a).
 
-The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 60 uV chop from 0.1 to 1.1 s, and the slower hand-motion pulse from 1.6 s (doc/runs/readout_tt.txt, commit 95ef286).
+What is not met or not built is listed in signoff/pending, which `make test` prints: the model, recalibration, the sequencer bench and flow, the planted logic and model faults, the datasheet, and the readout bench's CPU budget.
+
+The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 60 uV chop from 0.1 to 1.1 s, and the slower hand-motion pulse from 1.6 s (the same CI run, commit 06dc082).
 
 ![out against time at tt](doc/img/readout_tt.png)
+
+## Drawn core
+
+lna_core holds both LNAs and the shared feedback string. It is drawn by layout/lna_core.tcl, which places the amplifier of layout/lna.tcl twice, LNA B mirrored about the vertical centre line, and the string of layout/lna_fb.tcl on that line. The core is 287 x 226.7 um (65,063 um2, the same CI run).
+
+- Each input pair is four segments a device (28.75/19 um) in a common-centroid array inside its own n-well, tied to the tail, with a dummy at both ends of each column and a guard ring. The mirror loads and their degeneration resistors follow the same pattern. The arrays stand as two columns of four (A B B A beside B A A B), because a row of six L = 19 segments leaves no room for the outer column.
+- The string keeps the unit size of the schematic. R2's two units sit at its centre, R1a and R1b alternate outwards, and two dummies end each side, so R1a + R1b and R2 share one centroid.
+- The Miller capacitor, the gain stage and the follower sit on the outer side of each amplifier, away from the pairs, and no wire crosses an input gate.
+
+![lna_core layout](doc/img/lna_core_layout.png)
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make readout` | builds the netlists and the sequencer, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png |
-| `make test` | builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 8 to 12 minutes |
+| `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 16 minutes on 8 cores |
 
-`make runs` repeats the design-review runs that are too long for CI and keeps their output, failures too, in doc/runs/.
+`make layout` writes build/layout/lna_core.mag and .gds in a few seconds, and `make layout-png` redraws doc/img/lna_core_layout.png from it. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. Each keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run.
 
 ## Ports
 
@@ -77,17 +91,19 @@ The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, tclsh with tcllib (tcltest), gnuplot, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command of this design flow. `signoff run` judges every bench against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout, tclsh with tcllib (tcltest), gnuplot, the SKY130 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE for the layout picture, and `signoff`, the sign-off command of this design flow. `signoff run` judges every bench against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
-| cells/ | xschem schematics of the leaf cells, one block a file |
+| cells/ | xschem schematics of the leaf cells, one block a file, and lna_core, which places the two lna and lna_fb |
+| layout/ | Magic Tcl scripts of the drawn core |
 | netlist/ | heron_readout.spice, the hand-written top level |
 | rtl/ | heron_seq.sv, the calibration sequencer |
 | benches/ | ngspice decks, one for each bench of signoff/heron.toml; bench-side models in benches/lib |
 | meas/ | Tcl measurements run as post scripts |
-| tests/ | tcltest suites, their input cases, and the planted fault |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, recorded runs |
+| tests/ | tcltest suites, their input cases, and the planted faults |
+| signoff/ | the configurations, the locked limits and the pending list; review/ holds the design-review configuration |
+| doc/ | design review, design notes, recorded runs, plots |
+| scripts/ | recorded runs and plots |
