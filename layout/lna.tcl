@@ -27,6 +27,16 @@ proc draw_lna {} {
         move to [format %.3fum [expr {$x + 1000.0}]] [format %.3fum $y]
         select clear
     }}
+    # Drain of a segment out to its bus on metal3: metal1 stub between the two
+    # offsets from the segment's centre, via1 at the third, metal2 to the bus
+    set drain {{rect via xc ys side near far via_x bus} {
+        set xv [expr {$xc - $side * $via_x}]
+        apply $rect m1 [expr {$xc - $side * $near}] [expr {$ys - 0.25}] [expr {$xc - $side * $far}] [expr {$ys + 0.25}]
+        apply $rect via1 [expr {$xv - 0.13}] [expr {$ys - 0.13}] [expr {$xv + 0.13}] [expr {$ys + 0.13}]
+        set xb [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
+        apply $rect m2 [expr {$xv + $side * 0.3}] [expr {$ys - 0.3}] [expr {$xb - $side * 0.35}] [expr {$ys + 0.3}]
+        apply $via 2 $xb $ys
+    }}
     # Tap ring 0.61 wide outside the given inner box, contacts kept off the corners
     set ring {{rect diff contact x1 y1 x2 y2} {
         set w 0.61
@@ -80,13 +90,7 @@ proc draw_lna {} {
 
             # drain to its bus in the middle channel
             set ys [expr {$yc - $side * 5.0}]
-            set xv [expr {$xc - $side * 9.84}]
-            apply $rect m1 [expr {$xc - $side * 9.53}] [expr {$ys - 0.25}] [expr {$xc - $side * 10.15}] [expr {$ys + 0.25}]
-            apply $rect via1 [expr {$xv - 0.13}] [expr {$ys - 0.13}] [expr {$xv + 0.13}] [expr {$ys + 0.13}]
-            set bus [expr {$kind eq "A" ? $bus_mir : $bus_x}]
-            set xb [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
-            apply $rect m2 [expr {$xv + $side * 0.3}] [expr {$ys - 0.3}] [expr {$xb - $side * 0.35}] [expr {$ys + 0.3}]
-            apply $via 2 $xb $ys
+            apply $drain $rect $via $xc $ys $side 9.53 10.15 9.84 [expr {$kind eq "A" ? $bus_mir : $bus_x}]
             dict lappend span drain$kind $ys
 
             # gate out to the outer side: inp on metal2, inn on metal3
@@ -159,13 +163,7 @@ proc draw_lna {} {
 
             # drain
             set ys [expr {$yc - $side * 4.0}]
-            set xv [expr {$xc - $side * 10.35}]
-            apply $rect m1 [expr {$xc - $side * 10.03}] [expr {$ys - 0.25}] [expr {$xc - $side * 10.65}] [expr {$ys + 0.25}]
-            apply $rect via1 [expr {$xv - 0.13}] [expr {$ys - 0.13}] [expr {$xv + 0.13}] [expr {$ys + 0.13}]
-            set bus [expr {$kind eq "A" ? $bus_mir : $bus_x}]
-            set xb [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
-            apply $rect m2 [expr {$xv + $side * 0.3}] [expr {$ys - 0.3}] [expr {$xb - $side * 0.35}] [expr {$ys + 0.3}]
-            apply $via 2 $xb $ys
+            apply $drain $rect $via $xc $ys $side 10.03 10.65 10.35 [expr {$kind eq "A" ? $bus_mir : $bus_x}]
             dict lappend span drain$kind $ys
 
             # source: deg3 on metal2, deg4 on metal3
