@@ -48,7 +48,7 @@ Every figure below is from one run of `.ci/run` in a fresh clone of commit 06dc0
 
 signoff/lna_core.toml ends SIGNOFF PASS, with the planted layout fault (one input-pair segment with its gate on inp) caught by LVS. signoff/heron.toml ends SIGNOFF OPEN, open only for the rows of the model, the sequencer bench and the flow, with the planted circuit fault (cal_ota's inputs swapped) caught by cal_error.
 
-Other figures of the same run: the hand-motion pulse gives 46.9 to 47.3 mV peak to peak at out, the calibration loop crosses over at 136 to 161 Hz, each LNA's closed-loop bandwidth is 2.9 to 3.5 kHz, and the readout bench took 685 to 706 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). The trim range at full steering is +3.89 and -4.17 mV at slow_cold, +4.44 and -4.84 mV at tt and +4.98 and -5.47 mV at fast_hot (doc/runs/trim_range_*.txt, commit df3973c), which is 7.2 times the 0.54 mV offset sigma that 20 seeds give at slow_cold on the schematic core. Calibration with 3.23 mV (6 sigma) forced at slow_cold leaves 0.12 and 0.45 mV at out for the two signs (doc/runs/calibrate_plus6sigma_slow.txt and calibrate_minus6sigma_slow.txt, commit d64ec1a).
+Other figures of the same run: the hand-motion pulse gives 46.9 to 47.3 mV peak to peak at out, the calibration loop crosses over at 136 to 161 Hz, each LNA's closed-loop bandwidth is 2.9 to 3.5 kHz, and the readout bench took 685 to 706 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). `make readout` from a fresh clone of commit 3730a6c took 874 s of CPU at tt. The trim range at full steering is +3.89 and -4.17 mV at slow_cold, +4.44 and -4.84 mV at tt and +4.98 and -5.47 mV at fast_hot (doc/runs/trim_range_*.txt, commit df3973c), which is 7.2 times the 0.54 mV offset sigma that 20 seeds give at slow_cold on the schematic core. Calibration with 3.23 mV (6 sigma) forced at slow_cold leaves 0.12 and 0.45 mV at out for the two signs (doc/runs/calibrate_plus6sigma_slow.txt and calibrate_minus6sigma_slow.txt, commit d64ec1a).
 
 What is not met or not built is listed in signoff/pending, which `make test` prints: the model, recalibration, the sequencer bench and flow, the planted logic and model faults, the datasheet, and the readout bench's CPU budget.
 
@@ -70,7 +70,7 @@ lna_core holds both LNAs and the shared feedback string. It is drawn by layout/l
 
 | command | what it does |
 |---|---|
-| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 8 to 12 minutes |
+| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
 | `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 16 minutes on 8 cores |
 
 `make layout` writes build/layout/lna_core.mag and .gds in a few seconds, and `make layout-png` redraws doc/img/lna_core_layout.png from it. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. Each keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run.
