@@ -57,7 +57,7 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **psrr printed no figure.** ngspice's measure results live in the plot of their own analysis, so the differential gain was gone after the supply run. The gain is kept in a control variable.
 - **The noise analysis could not find the held operating point.** ngspice solves the point again for .noise, from scratch, and the hold-mode cells have nodes fed by pA, so gmin and source stepping failed and the transient fallback settled on a railed chain (400 uV of noise). The noise bench checks the held point first, then runs .noise with cal high and each hold node held by 1 F to its calibrated voltage, which is the held circuit in the band.
 - **The drift bench lost its sequencer on `reset`.** After `alterparam` and `reset`, d_cosim came back with no ports. The bench now runs two readouts, at +2 mV and -2 mV, in one transient with one sequencer.
-- **The readout bench runs past its CPU budget under load.** It took 448 s at tt alone on the machine (`signoff sim signoff/heron.toml readout --corner tt` on the first commit's cells) but 533 to 654 s a corner in the CI runs of commits c1037ed, 82601ee and 2ed5833, where it shares the machine with the mismatch runs, against the plan's 10 minutes. The plan's fallback, the clock as an XSPICE digital oscillator, ran five times faster on calibrate but stopped at most corners with "time reversal in Icarus Shim VPI": d_cosim cannot take back a clock event when ngspice rejects the analog step after it. The clock stays an analog pulse, which places a breakpoint on each edge; edges of 1 us instead of 20 ns saved only about a quarter. This stays on the pending list.
+- **The readout bench runs past its CPU budget under load.** It took 448 s at tt alone on the machine (`signoff sim signoff/heron.toml readout --corner tt` on the first commit's cells) but 533 to 654 s a corner in the CI runs of commits c1037ed, 82601ee and 2ed5833, where it shares the machine with the mismatch runs, against the plan's 10 minutes. The plan's fallback, the clock as an XSPICE digital oscillator, ran five times faster on calibrate but stopped at most corners with "time reversal in Icarus Shim VPI": d_cosim cannot take back a clock event when ngspice rejects the analog step after it. The clock stays an analog pulse, which places a breakpoint on each edge; edges of 1 us instead of 20 ns saved only about a quarter. This stays on the pending list. On the extracted core it took 685 to 706 s a corner in the CI run of commit 06dc082 and 874 s at tt in `make readout` from a fresh clone of commit 3730a6c, so the drawn core did not bring it under the budget.
 - **noise read the spectral plot instead of the totals.** Plot numbers are shared between analyses in one run (here noise2 was the spectra and noise3 the totals). The bench prints the current plot right after the analysis, which is the integrated one.
 
 ## Drawn core
