@@ -48,7 +48,7 @@ Every figure below is from one run of `.ci/run` in a fresh clone of commit 06dc0
 
 signoff/lna_core.toml ends SIGNOFF PASS, with the planted layout fault (one input-pair segment with its gate on inp) caught by LVS. signoff/heron.toml ends SIGNOFF OPEN, open only for the rows of the model, the sequencer bench and the flow, with the planted circuit fault (cal_ota's inputs swapped) caught by cal_error.
 
-Other figures of the same run: the hand-motion pulse gives 46.9 to 47.3 mV peak to peak at out, the calibration loop crosses over at 136 to 161 Hz, each LNA's closed-loop bandwidth is 2.9 to 3.5 kHz, and the readout bench took 685 to 706 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). `make readout` from a fresh clone of commit 3730a6c took 874 s of CPU at tt. The trim range at full steering is +3.89 and -4.17 mV at slow_cold, +4.44 and -4.84 mV at tt and +4.98 and -5.47 mV at fast_hot (doc/runs/trim_range_*.txt, commit df3973c), which is 7.2 times the 0.54 mV offset sigma that 20 seeds give at slow_cold on the schematic core. Calibration with 3.23 mV (6 sigma) forced at slow_cold leaves 0.12 and 0.45 mV at out for the two signs (doc/runs/calibrate_plus6sigma_slow.txt and calibrate_minus6sigma_slow.txt, commit d64ec1a).
+Other figures of the same run: the hand-motion pulse gives 46.9 to 47.3 mV peak to peak at out, the calibration loop crosses over at 136 to 161 Hz, each LNA's closed-loop bandwidth is 2.9 to 3.5 kHz, and the readout bench took 685 to 706 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). `make readout` from a fresh clone of commit 3730a6c took 874 s of CPU at tt. A second `.ci/run` in a fresh clone of commit 0eb90da gave the same figure for every row in 1118 s, with 835 to 862 s of CPU a corner for the readout bench. The trim range at full steering is +3.89 and -4.17 mV at slow_cold, +4.44 and -4.84 mV at tt and +4.98 and -5.47 mV at fast_hot (doc/runs/trim_range_*.txt, commit df3973c), which is 7.2 times the 0.54 mV offset sigma that 20 seeds give at slow_cold on the schematic core. Calibration with 3.23 mV (6 sigma) forced at slow_cold leaves 0.12 and 0.45 mV at out for the two signs (doc/runs/calibrate_plus6sigma_slow.txt and calibrate_minus6sigma_slow.txt, commit d64ec1a).
 
 What is not met or not built is listed in signoff/pending, which `make test` prints: the model, recalibration, the sequencer bench and flow, the planted logic and model faults, the datasheet, and the readout bench's CPU budget.
 
