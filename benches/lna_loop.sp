@@ -50,8 +50,8 @@ Cw_fb_b fb_b 0 10f
 Cw_sens_a sens_a 0 30f
 Cw_sens_b sens_b 0 30f
 
-* Inner wire loads of the drawn core, as the lna leaf had them before it was
-* drawn: the leaf carries none, since extraction gives the core its own.
+* INNER WIRE LOADS, estimated
+* The lna leaf carries none, because extraction gives the drawn core its own.
 Cw_a_x xlna_a.x 0 10f
 Cw_a_y xlna_a.y 0 10f
 Cw_a_tail xlna_a.tail 0 20f
