@@ -53,5 +53,8 @@ echo "supply_ua = $&supply"
 * output during calibration, zero outside it, for the crossing count
 let dout = out_error * (time gt t_pre_fall) * (time lt t_cal_fall)
 wrdata cal_wave.txt dout
+
+* output from power-up, for the datasheet
+wrdata cal_out.txt v(out)
 .endc
 .end

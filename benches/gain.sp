@@ -38,6 +38,7 @@ echo "gain_db = $&g1"
 echo "gain_db = $&g2"
 echo "gain_db = $&g5"
 echo "gain_2hz_db = $&g2"
+wrdata gain_curve.txt gdiff
 let glow = g2 - 3
 meas ac bw_hz when gdiff=glow fall=1
 let bw = bw_hz / 1000

@@ -46,6 +46,12 @@ alter rtie_n resistance = 1e18
 noise v(out) vtemp_a lin 46 0.5 5 1
 print all > noise_totals.txt
 
+* DENSITY, with the arrays' own part for the post script to take out
+setplot previous
+let array_a = "onoise.m.xsens_a.xm1.msky130_fd_pr__nfet_01v8"
+let array_b = "onoise.m.xsens_b.xm1.msky130_fd_pr__nfet_01v8"
+wrdata noise_density.txt onoise_spectrum array_a array_b
+
 * GAIN IN THE BAND
 ac lin 10 0.5 5
 let gdiff = mag(v(out) / (v(sens_a) - v(sens_b)))

@@ -34,6 +34,7 @@ meas ac gain_1k find gdiff at=1k
 meas ac gain_1meg find gdiff at=1meg
 set gain_1k_db = $&gain_1k
 set gain_1meg_db = $&gain_1meg
+set gain_plot = $curplot
 
 * SUPPLY TO OUTPUT
 alter vtemp_a ac = 0
@@ -47,5 +48,7 @@ let psrr = $gain_1k_db - sup_1k
 let psrr_1meg = $gain_1meg_db - sup_1meg
 echo "psrr_db = $&psrr"
 echo "psrr_1meg_db = $&psrr_1meg"
+let psrr_curve = {$gain_plot}.gdiff - gsup
+wrdata psrr_curve.txt psrr_curve
 .endc
 .end

@@ -78,6 +78,55 @@ proc noise::contributors {totals count {instances {}}} {
     return [lrange [lsort -real -decreasing -index 1 $devices] 0 [expr {$count - 1}]]
 }
 
+# NOISE BY BLOCK
+# Output noise of every transistor and poly resistor, summed in power under
+# the first instance below the readout (xdut.xcore and so on), or under its
+# bench instance when it lies outside the readout. A device's own lines
+# (1overf, _thermal, ...) extend its name and are left out. Returns a dict of
+# block and value.
+proc noise::blocks {totals {readout xdut}} {
+    set names {}
+    dict for {name value} $totals {
+        if {[regexp {^onoise_total(\.m|_r)\.(.+)$} $name]} {
+            lappend names $name
+        }
+    }
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+
+    set blocks [dict create]
+    foreach name $names {
+        set part 0
+        for {set cut [expr {[string length $name] - 1}]} {$cut > 0} {incr cut -1} {
+            if {[string index $name $cut] in {. _}
+                    && [dict exists $known [string range $name 0 [expr {$cut - 1}]]]} {
+                set part 1
+                break
+            }
+        }
+        if {$part} {
+            continue
+        }
+        regexp {^onoise_total(?:\.m|_r)\.(.+)$} $name -> path
+        set levels [split $path .]
+        set block [lindex $levels 0]
+        if {$block eq $readout && [llength $levels] > 2} {
+            set block [lindex $levels 1]
+        }
+        dict set blocks $block [expr {([dict exists $blocks $block] ? [dict get $blocks $block] : 0.0)
+            + [dict get $totals $name] ** 2}]
+    }
+    if {[dict size $blocks] == 0} {
+        error "noise: no device noise in the totals"
+    }
+    dict for {block power} $blocks {
+        dict set blocks $block [expr {sqrt($power)}]
+    }
+    return $blocks
+}
+
 # INPUT-REFERRED NOISE
 # Output noise without the listed bench instances, over the mean band gain.
 proc noise::input_referred {totals instances gain} {

@@ -14,3 +14,11 @@ foreach entry [noise::contributors $totals 8 {xsens_a xsens_b}] {
     lassign $entry device value
     puts [format "contributor %-28s %.3f mV at out" $device [expr {$value * 1000}]]
 }
+
+# NOISE BY BLOCK, at the input
+dict for {block value} [noise::blocks $totals] {
+    if {$block in {xsens_a xsens_b}} {
+        continue
+    }
+    puts [format "noise_block_%s_uv = %.4f" [string range $block 1 end] [expr {$value / $gain * 1e6}]]
+}

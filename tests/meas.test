@@ -80,6 +80,18 @@ test noise-referred {5 mV total less 3 mV of arrays is 4 mV, over a gain of 1000
     format %.6g [noise::input_referred $totals {xsens_a xsens_b} 1000]
 } -result 4e-06
 
+# NOISE::BLOCKS
+# xcore: 3 mV of a transistor and 4 mV of a resistor, 5 mV together; xtrim:
+# 1 and 2 mV; the array stays under its bench instance.
+test noise-blocks {devices sum in power under their block, without their own lines} -body {
+    set totals [noise::read_totals [file join $cases noise_blocks.txt]]
+    lmap {block value} [noise::blocks $totals] {list $block [format %.4g $value]}
+} -result {{xsens_a 0.003} {xcore 0.005} {xtrim 0.002236}}
+
+test noise-blocks-empty {totals with no device fail} -body {
+    noise::blocks [dict create onoise_total 1e-3]
+} -returnCodes error -match glob -result {*no device noise*}
+
 test noise-contributors {devices loudest first, without their own lines} -body {
     set totals [noise::read_totals [file join $cases noise_totals.txt]]
     noise::contributors $totals 2
