@@ -1,7 +1,7 @@
 # Recorded runs of the design review, too long for CI. Each run's output,
 # failures too, is kept in doc/runs/NAME.txt with the command and commit.
 # usage: tclsh scripts/record.tcl OUTDIR [NAME|GROUP ...]
-# The groups crossings, loop_mismatch and trim_range name all runs of their kind.
+# The groups crossings, loop_mismatch, trim_range and budget name all runs of their kind.
 
 set runs {
     cal_loop_tt             {cal_loop --corner tt}
@@ -18,6 +18,7 @@ set runs {
     readout_slow_cold       {readout --corner slow_cold}
     readout_fast_hot        {readout --corner fast_hot}
 }
+
 
 # CROSSINGS AND LOOP MISMATCH
 # Each block's shortest bench at the crossings of the specification's ranges,
@@ -43,6 +44,18 @@ foreach corner {tt slow_cold fast_hot} {
     lappend group_runs $name $review [list trim_range --corner $corner]
     dict lappend groups trim_range $name
 }
+
+# ERROR BUDGET
+# Noise by block from the noise bench, offset with mismatch on one block at a
+# time, and rejection with ripple on one block at a time, at the three corners.
+dict set groups budget {noise_budget offset_budget psrr_budget}
+lappend group_runs noise_budget signoff/heron.toml {noise --corner tt,slow_cold,fast_hot --samples 0}
+lappend group_runs offset_budget $review {offset_budget --corner tt,slow_cold,fast_hot --samples 20}
+lappend group_runs psrr_budget $review {psrr_budget --corner tt,slow_cold,fast_hot --samples 0}
+
+# A recalibration requested during the chopped response, on transistors
+dict set groups recalibration {readout_recal_tt}
+lappend group_runs readout_recal_tt $review {readout_recal --corner tt}
 
 set review_only [dict create]
 foreach name [concat {*}[dict values $groups]] {

@@ -1,16 +1,3 @@
-* power-up stimulus: supply ramp, 4.096 kHz clock, reset release at 3 ms
-* The clock starts at 1.5 ms, once the supply is up, as the chip's own clock
-* would. An edge into the unpowered readout stalled the fast_hot transient.
-* Clock and reset pass a 50 Ohm source and 0.2 pF before the logic bridges.
-* Gear integration: the trapezoidal rule lost its step in the supply ramp
-* with a forced array offset.
-.param t_rst=3m
-.option method=gear
-vsup vsrc 0 pwl(0 0 1m {vdd})
-vclk clk_src 0 pulse(0 {vdd} 1.5m 20n 20n 122.05u 244.140625u)
-rclk clk_src clk 50 noisy=0
-cclk clk 0 0.2p
-vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+1u} {vdd})
-rrst rst_src rst_n 50 noisy=0
-crst rst_n 0 0.2p
+* power-up stimulus with the power-up sequencer; quiet and interval held low
+.include benches/lib/power_up_supply.spice
 xseq clk rst_n preset cal vdd 0 seq_logic
