@@ -3,17 +3,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQ_VVP := build/rtl/heron_seq.vvp
+MODEL_OSDI := build/model/heron_readout.osdi
 SIM := build/signoff/heron.sim
 RUNS := doc/runs
 
-.PHONY: tools all netlists rtl readout test tcltest signoff runs crossings loop-mismatch layout layout-png
+.PHONY: tools all netlists rtl model readout test tcltest signoff runs crossings loop-mismatch layout layout-png budget datasheet-plots
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 # TOOLS
 # gnuplot is the one Debian package that the kit image lacks; the rest must be
 # on the machine already, and a missing one stops the build before any run.
-TOOLS := xschem ngspice iverilog vvp tclsh gnuplot magic netgen klayout signoff rsync patch
+TOOLS := xschem ngspice iverilog vvp openvaf tclsh gnuplot magic netgen klayout signoff rsync patch
 tools:
 	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	@status=0; for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; status=1; }; done; \
@@ -25,6 +26,8 @@ tools:
 netlists: $(NETLISTS)
 
 rtl: $(SEQ_VVP)
+
+model: $(MODEL_OSDI)
 
 # NETLISTS
 # undo kept in memory so that parallel xschem runs do not collide; cells/ holds
@@ -38,6 +41,11 @@ build/cells/%.spice: cells/%.sch
 $(SEQ_VVP): rtl/heron_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# VERILOG-A MODEL
+$(MODEL_OSDI): model/heron_readout.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # LAYOUT
 # Magic carries on past a script error, so the GDS is removed first and must
@@ -58,6 +66,11 @@ layout-png: layout
 readout: tools all
 	signoff sim signoff/heron.toml readout --corner tt
 	tclsh scripts/plot_readout.tcl $(SIM).readout/spec/readout/tt/readout_out.txt build/plots/readout_tt.png
+
+# SEQUENCER THROUGH THE STOCK FLOW
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
 
 # TESTS
 tcltest:
@@ -83,3 +96,20 @@ crossings: all
 # lna_loop, sub_loop and cal_loop with 20 mismatch seeds at the three corners
 loop-mismatch: all
 	tclsh scripts/record.tcl $(RUNS) loop_mismatch
+
+# ERROR BUDGET
+# Netlist variants of the top cell: each block on a supply of its own, and
+# each block's mismatch behind a switch.
+VARIANTS := build/netlist/heron_readout_split.spice build/netlist/heron_readout_masked.spice
+build/netlist/heron_readout_%.spice: netlist/heron_readout.spice scripts/variant_netlist.tcl
+	tclsh scripts/variant_netlist.tcl $* $@
+
+budget: all $(VARIANTS)
+	tclsh scripts/record.tcl $(RUNS) budget
+	tclsh scripts/budget.tcl build/runs $(RUNS)/budget.md
+
+# DATASHEET CURVES
+# gain, noise, rejection and calibration at the three corners
+datasheet-plots: all
+	signoff sim signoff/heron.toml gain noise psrr calibrate --corner tt,slow_cold,fast_hot --samples 0 --out build/plots/sim
+	tclsh scripts/plot_datasheet.tcl build/plots/sim doc/img
