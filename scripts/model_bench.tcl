@@ -1,0 +1,144 @@
+# Model bench: block parameters on transistors at the corner, then the Verilog-A model against the readout
+source [file join [file dirname [info script]] .. meas model_fit.tcl]
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        puts stderr "model bench: $name is not set"
+        exit 2
+    }
+}
+set rundir $env(SIGNOFF_DIR)
+set osdi [file join $root build model heron_readout.osdi]
+if {![file exists $osdi]} {
+    puts stderr "model bench: $osdi is missing (make model)"
+    exit 2
+}
+
+# RUN ONE DECK
+# The project files that a deck includes are written into it, with $ROOT
+# for the project's folder (d_cosim's path), and the corner's header and
+# cells come first. Every deck runs in a folder of its own.
+proc expand {path} {
+    global root
+
+    set lines {}
+    foreach line [split [text::slurp [file join $root $path] "model bench"] \n] {
+        if {[regexp {^\.include ((benches|netlist)/\S+)\s*$} $line -> included]} {
+            lappend lines "* from $included" {*}[expand $included]
+            continue
+        }
+        lappend lines [string map [list {$ROOT} $root] $line]
+    }
+    return $lines
+}
+
+proc run_deck {deck names} {
+    global root rundir osdi env
+
+    set name [file rootname [file tail $deck]]
+    set folder [file join $rundir $name]
+    file mkdir $folder
+    set lines [expand $deck]
+    set body [lrange $lines 1 end]
+    set text [join [list [lindex $lines 0] \
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$body] \n]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $text
+    close $channel
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $channel
+
+    set log [file join $folder run.log]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]
+    if {$status} {
+        puts stderr "model bench: $deck failed; its log is $log"
+        exit 1
+    }
+    return [modelfit::figures $log $names]
+}
+
+proc put {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+puts "model bench at $env(SIGNOFF_CORNER): gain_db and the model_ figures come from the Verilog-A model,\
+parameterised from transistor block simulations at this corner; readout_ figures come from the transistors"
+
+# BLOCKS ON TRANSISTORS
+set lna [run_deck benches/model/lna_block.sp {lna_gain lna_pole lna_out_diff}]
+set sub [run_deck benches/model/sub_block.sp {sub_gain sub_pole sub_out_offset sub_swing_low sub_swing_high}]
+set trim [run_deck benches/model/trim_block.sp {trim_steer_min trim_steer_max trim_steer_0 trim_g array_b_current array_gm}]
+set cal [run_deck benches/model/cal_block.sp {cal_charge_min cal_charge_max cal_g_into_hold preset_g hold_c}]
+set readout [run_deck benches/model/readout_block.sp {readout_gain_2hz readout_supply
+    leak_hold_diff_2 leak_p_2 leak_n_2 leak_hold_diff_-2 leak_p_-2 leak_n_-2}]
+
+# PARAMETERS
+dict with lna {}
+dict with sub {}
+dict with trim {}
+dict with cal {}
+dict with readout {}
+
+# offsets of both stages and of the trim at mid-scale, at the input
+set vos [expr {$lna_out_diff / $lna_gain + $sub_out_offset / ($sub_gain * $lna_gain)
+    + $trim_steer_0 / $array_gm}]
+set i_ped [expr {($trim_steer_max - $trim_steer_min) / 2}]
+
+# cal_hold drives hold_p down when out is above vref, so its slope into the
+# node is negative; the model takes the magnitude.
+set g_cal [expr {-$cal_g_into_hold}]
+if {$g_cal <= 0} {
+    puts stderr "model bench: the calibration current rises with out ($cal_g_into_hold S), the loop sign is wrong"
+    exit 1
+}
+
+# The drift bench adds a stated 50 fA leaking out of hold_p.
+set leak_mismatch 50e-15
+lassign [modelfit::leak_line \
+    ${leak_hold_diff_2} [expr {${leak_p_2} - ${leak_n_2} - $leak_mismatch}] \
+    ${leak_hold_diff_-2} [expr {${leak_p_-2} - ${leak_n_-2} - $leak_mismatch}]] i_leak g_leak
+
+set density [modelfit::input_density [file join $rundir readout_block noise_density.txt] $readout_gain_2hz]
+lassign [modelfit::noise_fit $density] en_white en_flicker
+
+set parameters [list \
+    i_bias [expr {$array_b_current - $i_ped}] i_ped $i_ped g_t $trim_g \
+    a1 $lna_gain f1 $lna_pole a2 $sub_gain f2 $sub_pole vos $vos \
+    out_low $sub_swing_low out_high $sub_swing_high \
+    c_h $hold_c g_cal $g_cal i_cal_up $cal_charge_max i_cal_down [expr {-$cal_charge_min}] \
+    g_preset [expr {-$preset_g}] i_leak $i_leak g_leak $g_leak \
+    en_white $en_white en_flicker $en_flicker i_supply $readout_supply]
+set channel [open [file join $rundir model_params.spice] w]
+puts $channel "* model parameters at $env(SIGNOFF_CORNER), from the transistor block simulations of the model bench"
+puts $channel [modelfit::card heron_model heron_readout $parameters]
+close $channel
+foreach {key value} $parameters {
+    put parameter_$key $value
+}
+
+# MODEL RUNS
+foreach deck {benches/model/held.sp benches/model/calibrate.sp} {
+    file mkdir [file join $rundir [file rootname [file tail $deck]]]
+    file copy -force [file join $rundir model_params.spice] [file join $rundir [file rootname [file tail $deck]]]
+}
+set held [run_deck benches/model/held.sp {model_gain_2hz_db model_noise_uv}]
+set calibration [run_deck benches/model/calibrate.sp {model_cal_error_mv model_drift_mv}]
+
+set readout_db [expr {20 * log10($readout_gain_2hz)}]
+set model_db [dict get $held model_gain_2hz_db]
+put readout_gain_2hz_db $readout_db
+put gain_db $model_db
+put error_db [expr {abs($model_db - $readout_db)}]
+put model_noise_uv [dict get $held model_noise_uv]
+
+# every calibration and drift figure of the model log
+set text [text::slurp [file join $rundir calibrate run.log] "model bench"]
+foreach line [split $text \n] {
+    if {[regexp {^(model_cal_error_mv|model_drift_mv) = (\S+)$} $line -> name value]} {
+        puts "$name = $value"
+    }
+}

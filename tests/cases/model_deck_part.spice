@@ -1,0 +1,1 @@
+rpart a 0 1k

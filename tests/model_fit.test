@@ -1,0 +1,102 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. meas model_fit.tcl]
+
+# S(f) = flicker^2 / f + white^2 at four frequencies, as density pairs
+proc density_points {white flicker} {
+    set points {}
+    foreach frequency {0.5 1 2 5} {
+        lappend points $frequency [expr {sqrt($flicker**2 / $frequency + $white**2)}]
+    }
+    return $points
+}
+
+proc rounded {values} {
+    lmap value $values {format %.4g $value}
+}
+
+# FIGURES
+test figures-last-wins {a later line of a name replaces an empty one} -body {
+    dict get [modelfit::figures [file join $cases model_log.txt] {lna_gain lna_pole leak_p_-2}] lna_pole
+} -result 3213.5
+
+test figures-names {names with a minus sign read} -body {
+    dict get [modelfit::figures [file join $cases model_log.txt] {leak_p_-2}] leak_p_-2
+} -result 3.1639E-15
+
+test figures-empty {a failed meas that stays empty fails} -body {
+    modelfit::figures [file join $cases model_log.txt] {sub_swing_low}
+} -returnCodes error -match glob -result {*sub_swing_low is '', not a number}
+
+test figures-absent {a name not in the log fails} -body {
+    modelfit::figures [file join $cases model_log.txt] {sub_gain}
+} -returnCodes error -match glob -result {*has no sub_gain}
+
+test figures-missing-file {a missing log fails} -body {
+    modelfit::figures [file join $cases no_such_log.txt] {lna_gain}
+} -returnCodes error -match glob -result {modelfit: cannot read*}
+
+# INPUT DENSITY
+# 5 mV total with 3 mV of array A leaves 4 mV; 2.5 mV with 1.5 mV of B
+# leaves 2 mV; a gain of 1000 refers both to the input.
+test density-arrays-out {the arrays are taken out in power and the rest divided by the gain} -body {
+    rounded [modelfit::input_density [file join $cases model_density.txt] 1000]
+} -result {0.5 4e-06 2 2e-06}
+
+test density-arrays-loud {arrays above the total fail} -body {
+    modelfit::input_density [file join $cases model_density_arrays_loud.txt] 1000
+} -returnCodes error -match glob -result {*arrays exceed the total}
+
+test density-short-row {a row with a missing column fails} -body {
+    modelfit::input_density [file join $cases model_density_short_row.txt] 1000
+} -returnCodes error -match glob -result {*expected six columns}
+
+test density-bad-gain {a gain of zero fails} -body {
+    modelfit::input_density [file join $cases model_density.txt] 0
+} -returnCodes error -match glob -result {*gain must be positive}
+
+# NOISE FIT
+test noise-fit-known {white and flicker terms come back} -body {
+    rounded [modelfit::noise_fit [density_points 1e-7 5e-7]]
+} -result {1e-07 5e-07}
+
+test noise-fit-flicker-only {pure 1/f leaves a white term far below the flicker} -body {
+    lassign [modelfit::noise_fit [density_points 0 5e-7]] white flicker
+    list [expr {$white < 1e-12}] [format %.4g $flicker]
+} -result {1 5e-07}
+
+test noise-fit-rising {a density rising with frequency fails} -body {
+    modelfit::noise_fit {0.5 1e-7 5 1e-6}
+} -returnCodes error -match glob -result {*rises with frequency}
+
+test noise-fit-one-point {one frequency is not enough} -body {
+    modelfit::noise_fit {1 1e-7}
+} -returnCodes error -match glob -result {*needs two frequencies}
+
+# LEAKAGE LINE
+# -10 fA at -0.1 V and +50 fA at +0.2 V: 200 fS through 10 fA
+test leak-line {intercept and slope through two points} -body {
+    rounded [modelfit::leak_line -0.1 -10e-15 0.2 50e-15]
+} -result {1e-14 2e-13}
+
+test leak-line-order {the points in the other order give the same line} -body {
+    rounded [modelfit::leak_line 0.2 50e-15 -0.1 -10e-15]
+} -result {1e-14 2e-13}
+
+test leak-line-same {two points at one hold difference fail} -body {
+    modelfit::leak_line 0.1 1e-15 0.1 2e-15
+} -returnCodes error -match glob -result {*share one hold difference}
+
+# MODEL CARD
+test card-line {parameters in order} -body {
+    modelfit::card m heron_readout {a1 49.876543 g_cal 1.5e-9}
+} -result {.model m heron_readout a1=49.8765 g_cal=1.5e-09}
+
+test card-not-number {a parameter that is not a number fails} -body {
+    modelfit::card m heron_readout {a1 {}}
+} -returnCodes error -match glob -result {*parameter a1 is ''}
+
+cleanupTests
