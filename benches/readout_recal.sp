@@ -32,7 +32,8 @@ meas tran t_hold when v(cal)=0.9 fall=1
 meas tran t_recal when v(cal)=0.9 rise=2
 meas tran t_recal_hold when v(cal)=0.9 fall=2
 meas tran quiet_at_recal find v(quiet) at=t_recal
-echo "hold_edge_ms = $&t_hold"
+let hold_ms = 1000 * t_hold
+echo "hold_edge_ms = $&hold_ms"
 echo "recal_start_s = $&t_recal"
 let wait = t_recal - t_hold
 echo "recal_after_hold_s = $&wait"
