@@ -1,7 +1,8 @@
 # Recorded runs of the design review, too long for CI. Each run's output,
 # failures too, is kept in doc/runs/NAME.txt with the command and commit.
 # usage: tclsh scripts/record.tcl OUTDIR [NAME|GROUP ...]
-# The groups crossings, loop_mismatch, trim_range and budget name all runs of their kind.
+# The groups crossings, loop_mismatch, trim_range, budget, drift_temperature and
+# recalibration name all runs of their kind.
 
 set runs {
     cal_loop_tt             {cal_loop --corner tt}
@@ -52,6 +53,13 @@ dict set groups budget {noise_budget offset_budget psrr_budget}
 lappend group_runs noise_budget signoff/heron.toml {noise --corner tt,slow_cold,fast_hot --samples 0}
 lappend group_runs offset_budget $review {offset_budget --corner tt,slow_cold,fast_hot --samples 20}
 lappend group_runs psrr_budget $review {psrr_budget --corner tt,slow_cold,fast_hot --samples 0}
+
+# Hold drift against temperature, for the longest safe recalibration interval
+dict set groups drift_temperature {drift_tt drift_slow_cold drift_fast_cold drift_fast_room}
+lappend group_runs drift_tt signoff/heron.toml {drift --corner tt}
+lappend group_runs drift_slow_cold signoff/heron.toml {drift --corner slow_cold}
+lappend group_runs drift_fast_cold signoff/heron.toml {drift --corner fast_hot --at temp=-20}
+lappend group_runs drift_fast_room signoff/heron.toml {drift --corner fast_hot --at temp=27}
 
 # A recalibration requested during the chopped response, on transistors
 dict set groups recalibration {readout_recal_tt}
