@@ -10,34 +10,35 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
     electrical hold;      // differential hold voltage, hold_p - hold_n
     electrical noise_in;  // input-referred noise voltage
 
-    // Defaults are round first estimates at typical. The model bench writes
-    // the block parameters measured at its corner in their place.
+    // Defaults are the typical corner's block parameters from the model bench
+    // (signoff sim at tt, commit dbf83ec). The model bench writes those of its
+    // own corner in their place.
 
     // ARRAY BIAS AND TRIM
-    parameter real i_bias = 1e-6 from [0:inf);
-    parameter real i_ped = 125e-9 from (0:inf);
-    parameter real g_t = 3.6e-7 from [0:inf);
+    parameter real i_bias = 1.0004e-6 from [0:inf);
+    parameter real i_ped = 128.5e-9 from (0:inf);
+    parameter real g_t = 371.3e-9 from [0:inf);
 
     // SIGNAL CHAIN
-    parameter real a1 = 50 from (0:inf);
-    parameter real f1 = 20e3 from (0:inf);
-    parameter real a2 = 20 from (0:inf);
-    parameter real f2 = 5e3 from (0:inf);
-    parameter real vos = 0;
-    parameter real out_low = 0.1;
-    parameter real out_high = 1.7;
+    parameter real a1 = 49.88 from (0:inf);
+    parameter real f1 = 3213 from (0:inf);
+    parameter real a2 = 19.84 from (0:inf);
+    parameter real f2 = 36.28e3 from (0:inf);
+    parameter real vos = -2.34e-6;
+    parameter real out_low = 0.0313;
+    parameter real out_high = 1.736;
     parameter real clip_width = 0.02 from (0:inf);
     parameter real r_out = 1e3 from (0:inf);
 
     // CALIBRATION AND HOLD
-    parameter real c_h = 20e-12 from (0:inf);
-    parameter real g_cal = 1.5e-9 from (0:inf);
+    parameter real c_h = 20.12e-12 from (0:inf);
+    parameter real g_cal = 1.643e-9 from (0:inf);
     parameter real i_cal_max = 5e-9 from (0:inf);
-    parameter real i_cal_up = 0 from [0:inf);    // limit raising vd, 0 for i_cal_max
-    parameter real i_cal_down = 0 from [0:inf);  // limit lowering vd, 0 for i_cal_max
-    parameter real g_preset = 1e-6 from [0:inf);
-    parameter real i_leak = 0;
-    parameter real g_leak = 0;
+    parameter real i_cal_up = 0.940e-9 from [0:inf);    // limit raising vd, 0 for i_cal_max
+    parameter real i_cal_down = 0.473e-9 from [0:inf);  // limit lowering vd, 0 for i_cal_max
+    parameter real g_preset = 8.13e-6 from [0:inf);
+    parameter real i_leak = -50.0e-15;
+    parameter real g_leak = 2.24e-15;
     parameter real hold_max = 0.9 from (0:inf);
     (* type="instance" *) parameter integer tie = 0 from [0:1];  // held state for .op, .ac, .noise
 
@@ -45,12 +46,12 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
     parameter real v_switch = 0.05 from (0:inf);
     parameter real v_on = 1.0 from (0:inf);
     parameter real v_on_width = 0.1 from (0:inf);
-    parameter real i_supply = 20e-6 from [0:inf);
+    parameter real i_supply = 20.15e-6 from [0:inf);
     parameter real r_iref = 600e3 from (0:inf);
 
     // NOISE
-    parameter real en_white = 20e-9 from [0:inf);
-    parameter real en_flicker = 0.8e-6 from [0:inf);
+    parameter real en_white = 96.1e-9 from [0:inf);
+    parameter real en_flicker = 545e-9 from [0:inf);
 
     // Internal nodes are solved as currents through g_node, so that their
     // rows in the matrix sit near those of the bench's own nodes.
@@ -59,7 +60,7 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
     localparam real g_rail = 1e-6;  // hold nodes against their rails
 
     real supply, cal_on, preset_on, hold_on;
-    real vd, vin, i_cal, i_limit, i_hold, hold_scale, target;
+    real vd, steer, vin, i_cal, i_limit, i_hold, hold_scale, target;
 
     analog function real step_limit;
         input value, previous, step;
@@ -103,10 +104,14 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
         // ARRAY CURRENTS
         // Both arrays are fed from vdd. A positive vd adds to array A, so
         // sens_a and out rise with vd, up to the pair's full steer of i_ped.
+        // The degenerated pair stays linear further than tanh does: x over
+        // the fourth root of 1 + x^4 keeps its slope within 3% to 0.35 of
+        // full steer, as the trim_gm sweep does.
         // Newton steps of vd are held to 50 mV, since a longer first step
         // lands where the trim is flat.
         vd = $limit(V(hold, vss), step_limit, 0.05);
-        I(vdd, sens_a) <+ supply * (i_bias + i_ped + i_ped * tanh(g_t * vd / i_ped));
+        steer = g_t * vd / i_ped;
+        I(vdd, sens_a) <+ supply * (i_bias + i_ped + i_ped * steer / pow(1 + pow(steer, 4), 0.25));
         I(vdd, sens_b) <+ supply * (i_bias + i_ped);
 
         // INPUT NOISE
