@@ -7,7 +7,7 @@ MODEL_OSDI := build/model/heron_readout.osdi
 SIM := build/signoff/heron.sim
 RUNS := doc/runs
 
-.PHONY: tools all netlists rtl model readout test tcltest signoff runs crossings loop-mismatch layout layout-png budget datasheet-plots
+.PHONY: tools all netlists rtl model readout test tcltest signoff runs crossings loop-mismatch records layout layout-png budget datasheet-plots
 
 all: netlists rtl layout model
 
@@ -96,6 +96,12 @@ crossings: all
 # lna_loop, sub_loop and cal_loop with 20 mismatch seeds at the three corners
 loop-mismatch: all
 	tclsh scripts/record.tcl $(RUNS) loop_mismatch
+
+# Long records of the model with heron_seq at fast_hot, one after another,
+# about 100 minutes of CPU in all. MODEL_PARAMS names a model_params.spice of
+# that corner; without it the model runs at its defaults.
+records: all
+	tclsh scripts/model_records.tcl $(RUNS) --plot doc/img/model_record_fast_hot.png $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
 
 # ERROR BUDGET
 # Netlist variants of the top cell: each block on a supply of its own, and

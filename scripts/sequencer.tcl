@@ -68,6 +68,17 @@ proc sequencer::main {} {
     echo heron_seq_tb $bench_log
     set failed [dict create icarus [count $bench_log failures]]
 
+    # MODEL RECORD IN D_COSIM
+    # heron_seq drives the Verilog-A model at its typical parameters while a
+    # hand enters as a recalibration starts. The record's failed checks count
+    # with the bench's; a record that does not run is an error.
+    set records [file join $work records]
+    file mkdir $records
+    catch {exec tclsh scripts/model_records.tcl $records --corner tt --work $records hand_at_recal 2>@1} output
+    set record_log [file join $records model_record_hand_at_recal.txt]
+    echo model_record $record_log
+    dict set failed model_record [count $record_log record_failures]
+
     # TOTALS
     # failures is the sum over every source of failed checks in the dictionary.
     set failures 0

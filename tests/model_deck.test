@@ -1,0 +1,62 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. scripts model_deck.tcl]
+set root [file dirname $here]
+
+# a run folder under build/, which holds the model card as a real one does
+proc scratch {} {
+    set folder [file join $::root build tests model_deck]
+    file mkdir $folder
+    close [open [file join $folder model_params.spice] w]
+    return $folder
+}
+
+# FLATTEN
+test flatten-inline {a project include is written into the deck} -body {
+    set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]
+    expr {[string first "rpart a 0 1k" $text] > 0}
+} -result 1
+
+test flatten-root {$ROOT takes the project's path} -body {
+    set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]
+    regexp -line {^pre_osdi (\S+)$} $text -> path
+    string equal $path [file join $root build model heron_readout.osdi]
+} -result 1
+
+test flatten-run-folder {a file of the run folder stays an include} -body {
+    set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]
+    regexp -line {^\.include model_params\.spice$} $text
+} -result 1
+
+test flatten-missing {an include found nowhere fails} -body {
+    model_deck::flatten [file join $cases model_deck_missing.sp] [scratch]
+} -returnCodes error -match glob -result {*includes tests/cases/no_such_part.spice, which is neither*}
+
+# PARAMETERS
+test set-param {--set replaces the value of the deck's .param} -body {
+    model_deck::set_params ".param interval=7\n.param t_rst=3m" {interval=1}
+} -result ".param interval=1\n.param t_rst=3m"
+
+test set-unknown {a parameter the deck lacks fails} -body {
+    model_deck::set_params ".param interval=7" {intervall=1}
+} -returnCodes error -result {model_deck: the deck has no .param intervall}
+
+test set-garbled {a setting without a value fails} -body {
+    model_deck::set_params ".param interval=7" {interval}
+} -returnCodes error -result {model_deck: --set wants NAME=VALUE, got 'interval'}
+
+# HEADER
+test header-corner {fast_hot takes the kit's ff section at 70 C and 1.98 V} -body {
+    set header [model_deck::corner_header fast_hot]
+    list [regexp {sky130.lib.spice ff$} [lindex [split $header \n] 1]] \
+        [regexp -line {^\.temp 70$} $header] [regexp -line {^\.param vdd=1.98$} $header]
+} -result {1 1 1}
+
+test header-unknown {a corner the project does not have fails} -body {
+    model_deck::corner_header nokit_corner
+} -returnCodes error -result {model_deck: unknown corner 'nokit_corner'}
+
+cleanupTests
