@@ -4,12 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below came with a failing case worked by hand. A second review of
 the plan added cases 10 and 11, and a third, after the first cut, cases 12 to
-18. Cases 12 to 14 were measured on the first cut's schematics, while 15 to 18
-concern the model and the recalibration, which are not built yet. The table
+18. Cases 12 to 14 were measured on the first cut's schematics, and 15 to 18
+concern the model and the recalibration. The table
 keeps the case, what it would have cost, what was done, and the run that covers
 it. Runs named ``doc/runs/...`` are recorded by ``make runs``, ``make
-crossings`` and ``make loop-mismatch``. The others run in CI through ``signoff
-run``.
+crossings``, ``make loop-mismatch``, ``make budget`` and ``make records``. The
+others run in CI through ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -83,16 +83,23 @@ run``.
        chop, a calibration in the warm half stores 60 mV.
      - function wrong
      - Recalibration starts only while quiet is high and retries every
-       0.25 s. Not built yet: the sequencer runs the power-up sequence only.
-     - not yet run; the sequencer bench and a readout run with a request
-       during the chop will cover it (signoff/pending: recalibration).
+       0.25 s.
+     - sequencer bench in CI (quiet gating and retry cases); readout on
+       transistors at tt with interval code 2 and quiet low from the chop's
+       opening to 1.45 s: the recalibration due at 1.07 s waited for the
+       retry at 1.573 s, cal stayed low while quiet was low, and out was
+       0.09 mV from vref after it (doc/runs/readout_recal_tt.txt, commit
+       5d74322).
    * - 8
      - Long recalibration intervals let out drift to a rail (about 7 s at the
        drift limit).
      - function wrong
-     - Interval codes 1 to 7 give 0.5 to 32 s; see case 11.
-     - not yet run; the model record at fast_hot will cover it
-       (signoff/pending: recalibration).
+     - Interval codes 1 to 7 give 0.5 to 3.5 s (case 11). The datasheet gives
+       the longest safe interval against temperature from the measured
+       drift.
+     - drift at tt, slow_cold and the fast process at -20, 27 and 70 C
+       (doc/runs/drift_*.txt); model records at fast_hot, interval 7 and 1
+       (doc/runs/model_record_*.txt).
    * - 9
      - Clock edges may force about 0.7 M time points, so the readout bench
        could push CI past 30 minutes.
@@ -120,9 +127,10 @@ run``.
      - function wrong
      - The recalibration interval must stay below the time in which the
        measured drift reaches the output range (about 8 s at the drift
-       limit), so codes 1 to 7 are to be 0.5 to 3.5 s in 0.5 s steps. Not
-       built yet.
-     - not yet run (signoff/pending: recalibration_interval).
+       limit), so codes 1 to 7 give 0.5 to 3.5 s in 0.5 s steps.
+     - sequencer bench in CI (the period of every code, measured in cycles);
+       model record at fast_hot with interval 7
+       (doc/runs/model_record_interval7.txt).
    * - 12
      - The array mirror's output devices (6/6 um PMOS at 1 uA) carry 82% of
        the noise power, 1.35 mV each at out, so the readout gives 2.1 uV
@@ -159,36 +167,40 @@ run``.
        reaches a rail about 4 ms into CAL, while an operating point and .ac
        still give the right gain.
      - function wrong, not caught
-     - The model's integrator is to be -G_cal·(out - vref) with G_cal a
-       positive magnitude, and its bench is to calibrate the model from
-       power-up at +2 and -2 mV and fail unless out is within 30 mV of vref
-       at the hold edge. Not built yet: there is no model.
-     - not yet run (signoff/pending: model).
+     - The model's integrator is -G_cal·(out - vref) with G_cal a positive
+       magnitude, taken from cal_ota and cal_hold on transistors. The model
+       bench calibrates the model from power-up at +2 and -2 mV and fails
+       unless out is within 30 mV of vref 1 ms after the hold edge.
+     - model bench at three corners in CI.
    * - 16
      - Hold leakage fitted from a short nominal transient is either near zero
        or the settling droop, so long model records are off by a factor of
        ten.
      - figures wrong
-     - The model bench is to fit the differential leakage from the currents
-       into sources holding the pair at its +/-2 mV calibrated points, plus
-       the stated 50 fA, and print the model's 0.5 s drift beside the
-       transistors'. Not built yet.
-     - not yet run (signoff/pending: model).
+     - The model bench fits the differential leakage as a line through the
+       currents into sources holding the pair at its +2 and -2 mV calibrated
+       points, with the stated 50 fA added, and prints the model's 0.5 s
+       drift (model_drift_mv) beside the drift bench's figure.
+     - model bench and drift at fast_hot in CI.
    * - 17
      - A recalibration retried every 0.25 s can be deferred without bound, so
        13 to 20 s of motion at fast_hot rails out while ready is high.
      - function wrong
-     - ready is to fall once a recalibration is one interval overdue, until
-       one has run. Not built yet: heron_seq has no recalibration.
-     - not yet run (signoff/pending: recalibration, sequencer_bench).
+     - ready falls once a recalibration is one interval overdue, until one
+       has run.
+     - sequencer bench in CI (the overdue rule, to the cycle); model record
+       at fast_hot with 20 s of motion at interval 7
+       (doc/runs/model_record_motion_20s.txt).
    * - 18
      - An input arriving during a 62.5 ms recalibration is half stored,
        leaving out up to 46 mV off vref when the hand leaves.
      - function wrong
-     - The recalibration CAL is to be 48 cycles (11.7 ms) while the power-up
-       CAL stays 256, and a recalibration followed within 0.5 s by motion is
-       to be repeated. Not built yet.
-     - not yet run (signoff/pending: recalibration, sequencer_bench).
+     - The recalibration CAL is 48 cycles (11.7 ms) while the power-up CAL
+       stays 256, and a recalibration followed within 0.5 s by a fall of
+       quiet is repeated once quiet returns.
+     - sequencer bench in CI (the repeat window); model record with a hand
+       entering as a recalibration starts, at interval 1
+       (doc/runs/model_record_hand_at_recal.txt).
 
 Crossings and loop mismatch
 ---------------------------

@@ -14,8 +14,10 @@ Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-i
           ├◄─ trim_gm ◄─ hold_p, hold_n ◄─ cal_hold ◄─ cal_ota ◄─ out, vref
           │  fix_b = matched I_ped          ▲ preset, cal
           │                                 │
- clk, rst_n ─► heron_seq ─► preset, cal, ready
+ clk, rst_n, quiet, interval[2:0] ─► heron_seq ─► preset, cal, ready
 ```
+
+The datasheet, doc/datasheet.md, gives the ports, operating conditions, electrical characteristics, error budget, model and curves for a user of the IP.
 
 ## Results
 
@@ -87,11 +89,11 @@ lna_core holds both LNAs and the shared feedback string. It is drawn by layout/l
 | preset | high: both hold nodes are tied to v_mid |
 | cal | high: the calibration loop drives hold_p; low with preset low: hold |
 
-The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. Periodic recalibration is not built yet, so quiet and interval are unused. When it is, a recalibration must start only while quiet is high, and the interval must stay below the time in which hold drift takes out to the end of its range: the interval codes 1 to 7 are to give 0.5 to 3.5 s in steps of 0.5 s.
+The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. With interval = n (1 to 7) it recalibrates every 0.5·n s with a short CAL of 48 cycles, only while quiet is high, retried every 0.25 s otherwise. A recalibration followed within 0.5 s by a fall of quiet is repeated, and ready falls once a recalibration is one interval overdue. interval = 0 turns recalibration off.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout, tclsh with tcllib (tcltest), gnuplot, the SKY130 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE for the layout picture, and `signoff`, the sign-off command of this design flow. `signoff run` judges every bench against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog, xschem, Magic, Netgen, KLayout, Yosys with read_slang, OpenROAD with its flow scripts in $FLOW_HOME, tclsh with tcllib (tcltest, csv), gnuplot, the SKY130 kit under $PDK_ROOT, a Python with the klayout module in $PYTHON_EXE for the layout picture, and `signoff`, the sign-off command of this design flow. `signoff run` judges every bench against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
 ## Layout of the sources
 
@@ -101,9 +103,12 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, xschem, Ma
 | layout/ | Magic Tcl scripts of the drawn core |
 | netlist/ | heron_readout.spice, the hand-written top level |
 | rtl/ | heron_seq.sv, the calibration sequencer |
-| benches/ | ngspice decks, one for each bench of signoff/heron.toml; bench-side models in benches/lib |
+| tb/ | the sequencer's self-checking bench and reset test for Icarus |
+| model/ | heron_readout.va, the Verilog-A model of the top cell |
+| flow/ | the configuration and constraints of the stock OpenROAD flow for heron_seq |
+| benches/ | ngspice decks, one for each bench of signoff/heron.toml; bench-side models in benches/lib; the model bench's block decks and the model's own decks in benches/model |
 | meas/ | Tcl measurements run as post scripts |
 | tests/ | tcltest suites, their input cases, and the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list; review/ holds the design-review configuration |
 | doc/ | design review, design notes, recorded runs, plots |
-| scripts/ | recorded runs and plots |
+| scripts/ | the model, sequencer and flow benches, recorded runs, the error budget, netlist variants and plots |

@@ -1,0 +1,203 @@
+# Heron readout datasheet
+
+Heron reads two thermal-transistor (TMOS) arrays of a passive-infrared intruder sensor in SKY130. Each array is biased with 1 uA from a cascoded mirror, and an instrumentation amplifier takes the difference of the two array nodes to an output 1000 times larger (60 dB over 0.5 to 5 Hz), centred on vref. A calibration loop trims the bias current of array A around a mid-scale pedestal until out sits on vref, then opens its switches and holds the correction on two 20 pF MIM capacitors. Either sign of offset is cancelled, and the chopped or moving infrared signal is read from a centred output. A sequencer in SystemVerilog runs the power-up calibration and repeats a short calibration at a pin-set interval whenever the motion logic reports a quiet scene.
+
+The structure follows "CMOS-SOI-MEMS Uncooled Infrared Security Sensor With Integrated Readout" (IEEE Journal of the Electron Devices Society, 2016), Sections III and IV. We budget it for a 1.62 to 1.98 V supply, -20 to 70 C and on-chip hold capacitors.
+
+## Block diagram
+
+```
+ iref ─► bias_gen ─► bias currents to every block, v_mid
+
+          array_bias            lna_core: lna A, lna B, lna_fb (R1a R2 R1b)
+ sens_a ──┬─(1 uA)──► lna A ─► out_a ─┐
+ (TMOS A) │                           ├─► subtractor + sub_fb ─► out (1000 x, centred on vref)
+ sens_b ──┼─(1 uA)──► lna B ─► out_b ─┘                     │
+ (TMOS B) │                                                 │
+          │  fix_a = I_ped + G_T·(hold_p - hold_n)          │
+          ├◄─ trim_gm ◄─ hold_p, hold_n ◄─ cal_hold ◄─ cal_ota ◄─ out, vref
+          │  fix_b = I_ped                  ▲ preset, cal
+          │                                 │
+ clk, rst_n, quiet, interval[2:0] ─► heron_seq ─► preset, cal, ready
+```
+
+- The two low-noise op-amps (lna) have large PMOS input pairs, each in its own n-well tied to its tail, a gain stage and a follower. They share R2 of the res_high_po string lna_fb, so the first stage gains 1 + 2·R1/R2 = 50 differentially and passes the common mode at unity. Both amplifiers and the string are one drawn cell, lna_core.
+- The subtractor is a two-stage Miller op-amp with sub_fb setting 20 around vref.
+- cal_ota (gain near 3) compares out with vref, and cal_hold, a class-AB stage with divided output currents, integrates onto the hold pair. trim_gm, a degenerated NMOS pair, turns hold_p - hold_n into the trim current of array A, and array B takes the matched pedestal from half of each pair branch.
+- bias_gen mirrors every bias from iref, so no block is self-biased.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | input | bias reference, 1 uA into the pin |
+| vref | input | output reference, 0.9 V |
+| sens_a, sens_b | bias out, sense in | array nodes; each array is fed 1 uA plus its trim or pedestal current (about 125 nA) |
+| out | output | 1000 x (sens_a - sens_b) around vref, for loads up to 10 pF |
+| preset | input | high: both hold nodes are tied to v_mid |
+| cal | input | high: the calibration loop drives hold_p; low with preset low: hold |
+
+heron_seq (rtl/heron_seq.sv) drives preset and cal through sky130_fd_sc_hd__buf_2 cells.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 4.096 kHz, the chip's 32.768 kHz clock divided by eight |
+| rst_n | input | active-low reset, released on clk |
+| quiet | input | high while the motion logic sees no input; asynchronous, synchronised inside |
+| interval[2:0] | input | recalibration interval, 0.5·n s for n = 1 to 7, 0 turns recalibration off; asynchronous, taken after two equal samples |
+| preset, cal | output | to the readout |
+| ready | output | high in hold, low during every calibration and once a recalibration is one interval overdue |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -20 | 27 | 70 | C |
+| vref, through 2 kOhm | | 0.9 | | V |
+| iref, 50 MOhm to vdd | | 1 | | uA |
+| array current, each | | 1.125 | | uA |
+| load on out | | | 10 | pF |
+| clk | | 4.096 | | kHz |
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). The benches feed every signal, clock and supply through a real source impedance, and the supply has 2 Ohm, 2 nH and 100 pF of decoupling.
+
+## Operation
+
+After rst_n rises the sequencer holds preset for 32 cycles (7.8 ms), which ties both hold nodes to v_mid, so the trim sits at mid-scale. It then holds cal for 256 cycles (62.5 ms) while the loop drives out onto vref, and opens the switches 70.3 ms after reset release. ready then goes high.
+
+| state | length | preset | cal | ready |
+|---|---|---|---|---|
+| PRESET, after rst_n rises | 32 cycles, 7.8 ms | 1 | 0 | 0 |
+| CAL | 256 cycles, 62.5 ms | 0 | 1 | 0 |
+| HOLD | until the next recalibration | 0 | 0 | 1 |
+| CAL, recalibration | 48 cycles, 11.7 ms | 0 | 1 | 0 |
+
+With interval = n, a recalibration falls due 0.5·n s after the last hold edge. It starts only while quiet is high, and is otherwise retried every 0.25 s, because a calibration stores whatever input is present. The short recalibration CAL starts from the held correction, removes only the drift, and stores at most about 12% of an input that arrives during it. If quiet falls within 0.5 s after a recalibration's hold edge, that recalibration is repeated once quiet returns. A change of interval restarts the count, a pending request keeps waiting, and code 0 drops it. Once a recalibration is one interval overdue, ready falls and stays low until one has run, so a blind output is never flagged as ready.
+
+## Electrical characteristics
+
+Each row is judged by `signoff run` on signoff/heron.toml and signoff/lna_core.toml at the corners named in Operating conditions. Where a row has mismatch samples, min and max are over 20 fixed seeds at each corner it names. The view is the netlist that the row's bench simulated. "extracted core" means that lna_core is the drawn layout, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics. The model rows compare the Verilog-A model, parameterised at the corner, with the transistor readout. Noise is an estimate from .noise, since ngspice's devices are silent in transient and it has no periodic noise analysis.
+
+<!-- characteristics begin -->
+<!-- characteristics end -->
+
+## Error budget
+
+The budget runs are recorded by `make budget` (commit 5d74322, doc/runs/noise_budget.txt, offset_budget.txt and psrr_budget.txt); doc/runs/budget.md holds the tables that scripts/budget.tcl makes from them.
+
+### Noise
+
+Input-referred noise from 0.5 to 5 Hz, uVrms, by block. Each block's figure is the power sum of the per-device .noise totals of its transistors and resistors, divided by the band gain. The arrays' own noise (0.48 uV at tt) is taken out, because the arrays are noiseless models in the specification.
+
+| block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| lna_core | 0.605 | 0.561 | 0.660 |
+| array_bias | 0.564 | 0.509 | 0.617 |
+| trim_gm | 0.180 | 0.173 | 0.189 |
+| subtractor | 0.094 | 0.086 | 0.100 |
+| bias_gen | 0.027 | 0.026 | 0.056 |
+| sub_fb | 0.003 | 0.002 | 0.003 |
+| cal_ota, cal_hold | 0.000 | 0.000 | 0.000 |
+| total | 0.853 | 0.782 | 0.930 |
+
+Flicker noise dominates. The core and the two array sources carry nearly all of the power, so a lower figure needs more gate area in both. The hold-side blocks are silent in the held state.
+
+### Offset before calibration
+
+Input-referred sigma in uV over 20 seeds at each corner, with mismatch on one block at a time (benches/offset_budget.sp on the masked variant of the top cell, in which every other block has its mismatch switched off). The offset is read at the low-noise outputs at the end of PRESET, as the calibrate bench reads it.
+
+| block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| lna_core | 341 | 337 | 348 |
+| array_bias | 132 | 128 | 136 |
+| trim_gm pedestal | 128 | 130 | 129 |
+| bench arrays | 71 | 71 | 70 |
+| bias_gen | 8 | 8 | 15 |
+| subtractor, sub_fb | 0 | 0 | 0 |
+| every block | 435 | 430 | 448 |
+
+The trim range at full steering is +3.89 and -4.17 mV at slow_cold, the narrowest corner (doc/runs/trim_range_slow_cold.txt, commit df3973c), which is 8.7 sigma of the largest spread, 448 uV at fast_hot. The subtractor's offset is divided by the first stage's gain of 50 and does not show. cal_ota's offset appears 1:1 at out after calibration, and it sets the spread of cal_error_mismatch.
+
+### Supply rejection
+
+Input-referred rejection at 1 kHz in dB with the ripple on one block's supply pin at a time (benches/psrr_budget.sp on the split variant of the top cell, in which every block takes vdd through a 0 V source of its own). The contributions add as phasors, so the whole figure can be better than the worst block.
+
+| supply of | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim_gm | 131.7 | 132.0 | 130.6 |
+| array_bias | 136.3 | 130.8 | 134.8 |
+| subtractor | 133.0 | 137.2 | 130.6 |
+| bias_gen | 140.7 | 105.4 | 117.7 |
+| lna_core | 186.2 | 181.1 | 175.3 |
+| cal_ota | 186.3 | 187.1 | 183.1 |
+| cal_hold | 220.9 | 197.9 | 197.4 |
+| every block | 136.7 | 105.0 | 116.5 |
+
+bias_gen sets the whole figure at slow_cold and fast_hot. Mismatch lowers the rejection much more than any block does, to 69.8 dB at worst (psrr_mismatch), because mismatch turns ripple that reaches both arrays alike into a difference between them.
+
+## Recalibration interval
+
+The hold pair leaks, so out drifts between calibrations. The drift bench calibrates at +2 and -2 mV of offset and adds a stated 50 fA of leakage mismatch on hold_p, and the longest safe interval follows from its figure.
+
+| process, supply | temperature, C | drift over 0.5 s, mV | rate, mV/s | room to the nearer rail less 60 mV, mV | longest safe interval, s |
+|---|---|---|---|---|---|
+| ss, 1.62 V | -20 | 12.7 | 25.5 | 614 | 12.0 |
+| ff, 1.98 V | -20 | 16.1 | 32.3 | 781 | 12.1 |
+| tt, 1.8 V | 27 | 16.3 | 32.6 | 776 | 11.9 |
+| ff, 1.98 V | 27 | 18.4 | 36.9 | 781 | 10.6 |
+| ff, 1.98 V | 70 | 20.4 | 40.8 | 781 | 9.6 |
+
+The drift is the larger of the two signs of offset. The rows at -20 C and 27 C are recorded runs of the drift bench (doc/runs/drift_slow_cold.txt, drift_fast_cold.txt, drift_tt.txt and drift_fast_room.txt, commit 803a969), and the row at 70 C is the drift row of the CI run named under Electrical characteristics. The room is the distance from vref to the nearer end of the output swing that the model bench measures on the subtractor at the corner, less the 60 mV of the largest input. A recalibration can be deferred by one interval before ready falls, so out must stay in range for two intervals, and the longest safe interval is the room over twice the rate.
+
+Most of the drift comes from the stated 50 fA of leakage mismatch, which moves the hold pair by 2.5 mV/s whatever the temperature. The devices' own leakage adds to it as the temperature rises. Every interval code, up to 3.5 s at code 7, therefore has a margin of at least 2.7 at every temperature in the range. At the specification's drift limit (60 mV in 0.5 s) the safe interval would shrink to about 3.2 s at the fast corner.
+
+## Model
+
+model/heron_readout.va is a Verilog-A model of the top cell for long records, compiled by OpenVAF. It sources each array's current, I_A = i_bias + i_ped + i_ped·tanh(g_t·vd/i_ped) and I_B = i_bias + i_ped, senses the array nodes, and gives out = vref + a1·a2·(v(sens_a) - v(sens_b) + vos) through the two stage poles, clipped at the measured output swing. In CAL, c_h·dvd/dt = -I_cal with I_cal = i_cal·tanh(g_cal·(out - vref)/i_cal), so the integrator pulls the hold pair down when out is high, and i_cal is the measured slew limit of each direction. In hold, c_h·dvd/dt = i_leak + g_leak·vd. Input noise follows the measured density, en_white² + en_flicker²/f.
+
+The model bench (scripts/model_bench.tcl) takes every parameter from transistor simulations of the blocks at its corner: the gain and pole of the two LNAs with lna_fb and of the subtractor with sub_fb, the trim steering from a trim_gm sweep, the charging current of cal_ota and cal_hold against out - vref, the hold node capacitance, the noise density of the held readout, and the leakage from the currents into sources that hold the pair at its +2 and -2 mV calibrated points, with the stated 50 fA added. It then compares the model's held gain at 2 Hz with the transistor readout's, and calibrates the model from power-up at +2 and -2 mV with heron_seq in d_cosim.
+
+| parameter | meaning | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| a1 | LNA pair gain | 49.88 | 49.89 | 49.78 |
+| f1, kHz | LNA pair pole | 3.21 | 3.24 | 3.18 |
+| a2 | subtractor gain | 19.84 | 19.87 | 19.76 |
+| f2, kHz | subtractor pole | 36.3 | 34.1 | 38.9 |
+| vos, uV | input offset of the chain and trim at mid-scale | -2.3 | 41.7 | -48.0 |
+| out_low, out_high, V | output swing | 0.031, 1.736 | 0.024, 1.574 | 0.059, 1.887 |
+| i_bias, nA | array bias | 1000 | 925 | 1051 |
+| i_ped, nA | pedestal, also the full steer | 128.5 | 121.0 | 133.0 |
+| g_t, nS | trim transconductance | 371 | 352 | 396 |
+| c_h, pF | hold node capacitance | 20.1 | 22.5 | 17.8 |
+| g_cal, nS | charging current into C_H per volt of out - vref | 1.64 | 1.87 | 1.43 |
+| i_cal_up, i_cal_down, nA | slew limits | 0.94, 0.47 | 0.91, 0.48 | 0.96, 0.44 |
+| g_preset, uS | preset switch | 8.1 | 1.0 | 51.4 |
+| i_leak, fA | differential leakage at vd = 0, with the stated 50 fA | -50.0 | -50.0 | -50.7 |
+| g_leak, fS | its slope with vd | 2.2 | 2.0 | 9.3 |
+| en_white, nV/sqrt(Hz) | input noise, white | 96.1 | 93.8 | 90.4 |
+| en_flicker, nV/sqrt(Hz) | input noise at 1 Hz, flicker | 545 | 499 | 599 |
+| i_supply, uA | supply current without arrays and reference | 20.2 | 19.3 | 20.8 |
+
+The model agrees with the transistors' held gain at 2 Hz to within 0.006 dB at the three corners (model_agreement), and its 0.5 s drift after calibration at +2 and -2 mV is 15.0 and 16.8 mV at tt, 11.3 and 12.8 mV at slow_cold and 19.6 and 22.6 mV at fast_hot, against the drift bench's 15.2 and 16.3, 11.8 and 12.7, and 19.9 and 20.4 mV on transistors. Its calibration leaves out within 0.05 mV of vref, since it has no charge injection, so its cal_error is no estimate of the transistors'. The model's input noise from 0.5 to 5 Hz equals the noise row within 0.1%, because the density fit spans the band.
+
+The long records run the model at fast_hot with heron_seq in d_cosim for a minute at interval 7 and at interval 1, with the chopper and hand motion, and quiet from the bench (`make records`, doc/runs/model_record_*.txt). Every record checks that out never reaches a rail, that every recalibration starts while quiet is high, and that ready falls once a recalibration is one interval overdue.
+
+<!-- records -->
+
+## Curves
+
+Gain, noise, rejection and calibration come from `make datasheet-plots` (signoff sim of gain, noise, psrr and calibrate at the three corners), and the record from `make records`.
+
+![held gain against frequency](img/gain_frequency.png)
+
+![input-referred noise density](img/noise_density.png)
+
+![supply rejection against frequency](img/psrr_frequency.png)
+
+![calibration from power-up](img/calibration.png)
+
+![long model record at fast_hot](img/model_record_fast_hot.png)
+
+![lna_core layout](img/lna_core_layout.png)
