@@ -39,19 +39,25 @@ proc plot {png settings curves} {
     puts "plot: $png_path"
 }
 
-# GAIN
-set curves {}
-foreach corner $corners {
-    set rows {}
-    foreach {frequency gain} [wave::read [run_file gain $corner gain_curve.txt]] {
-        lappend rows [list $frequency $gain]
+# One curve a corner from a two-column wrdata file of a bench, x scaled
+proc corner_curves {bench file {scale 1}} {
+    global corners
+    set curves {}
+    foreach corner $corners {
+        set rows {}
+        foreach {x y} [wave::read [run_file $bench $corner $file]] {
+            lappend rows [list [expr {$x * $scale}] $y]
+        }
+        lappend curves "'[write_data ${bench}_$corner $rows]' using 1:2 with lines lw 1.5 title '$corner'"
     }
-    lappend curves "'[write_data gain_$corner $rows]' using 1:2 with lines lw 1.5 title '$corner'"
+    return $curves
 }
+
+# GAIN
 plot gain_frequency.png {
     "set logscale x" "set xlabel 'frequency (Hz)'" "set ylabel 'differential gain (dB)'"
     "set yrange \[0:70\]" "set title 'Held readout gain, extracted core'"
-} $curves
+} [corner_curves gain gain_curve.txt]
 
 # NOISE DENSITY, without the arrays, at the input
 set curves {}
@@ -69,32 +75,16 @@ plot noise_density.png {
 } $curves
 
 # SUPPLY REJECTION
-set curves {}
-foreach corner $corners {
-    set rows {}
-    foreach {frequency rejection} [wave::read [run_file psrr $corner psrr_curve.txt]] {
-        lappend rows [list $frequency $rejection]
-    }
-    lappend curves "'[write_data psrr_$corner $rows]' using 1:2 with lines lw 1.5 title '$corner'"
-}
 plot psrr_frequency.png {
     "set logscale x" "set xlabel 'frequency (Hz)'" "set ylabel 'input-referred rejection (dB)'"
     "set title 'Supply rejection of the held readout, ripple at the vdd pin'"
-} $curves
+} [corner_curves psrr psrr_curve.txt]
 
 # CALIBRATION FROM POWER-UP
-set curves {}
-foreach corner $corners {
-    set rows {}
-    foreach {time out} [wave::read [run_file calibrate $corner cal_out.txt]] {
-        lappend rows [list [expr {$time * 1000}] $out]
-    }
-    lappend curves "'[write_data calibrate_$corner $rows]' using 1:2 with lines lw 1.5 title '$corner'"
-}
 plot calibration.png {
     "set xlabel 'time (ms)'" "set ylabel 'out (V)'" "set xrange \[0:95\]" "set yrange \[0.8:1.0\]"
     "set title 'Calibration from power-up: preset to 10.8 ms, CAL to the hold edge at 73.3 ms'"
-} $curves
+} [corner_curves calibrate cal_out.txt 1000]
 
 foreach path [glob -nocomplain [file join $outdir *.dat]] {
     file delete $path
