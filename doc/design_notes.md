@@ -76,3 +76,12 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 
 - **xschem reported the leaves of lna_core as missing.** The kit's xschemrc does not search cells/, so the two lna instances and lna_fb netlisted as comments. The netlist rule appends cells/ to the symbol path, and the leaf symbols are primitives, so the core's netlist names the leaf subcircuits without copying them.
 - **A mismatch run of the loop benches ran the nominal point only.** `--samples 20` applies to rows that have samples, and the locked loop rows have none. The review configuration signoff/review/heron_review.toml adds loop rows with 20 samples and the four crossings of the specification's ranges, outside CI.
+
+## Model and records
+
+- **The model drifted 10 to 20% less than the transistors.** Its trim was first i_ped·tanh(g_t·vd/i_ped). At the ±2 mV calibrated points (vd near ±0.13 V) tanh has lost 12% of its slope, while the degenerated trim_gm pair has lost about 3%, so a given leakage moved out less. The trim is now x/(1 + x^4)^(1/4) of full steer. The model's 0.5 s drift at tt went from 12.7 and 14.4 mV to 15.0 and 16.8 mV, against 15.2 and 16.3 mV on transistors.
+- **cal_hold does not slew alike in both directions.** Its largest current into hold_p is 0.94 nA raising the pair and 0.47 nA lowering it at tt. A single tanh limit misplaced the power-up transient, so the model takes both limits from the cal_block sweep.
+- **A record check of 30 mV around vref over the whole hold failed by design.** At fast_hot the measured drift is about 41 mV/s, so out moves by about 140 mV in the 3.5 s of interval 7, well inside the specification's drift limit of 60 mV in 0.5 s. The 30 mV band now holds from 1 to 20 ms after each hold edge, where cal_error is taken, and the rails judge the rest of the record.
+- **The model bench could not run the sequencer.** A command bench receives only the cells of its list, so d_cosim's output buffers were missing until sky130_fd_sc_hd__buf_2 joined the list.
+- **A recorded run in a clean work tree stopped at once.** heron.toml loads the model's OSDI for every bench, so even a transistor-only run needs `make model` first. The make targets depend on `all`, which builds it.
+- **ngspice control-language traps met in the budget and model decks.** `$name[acmag]` indexes the variable name, so an instance source is altered as `alter v.xdut.vsupply_$block acmag = 1`. A vector made before an `op` is gone from the new plot, so values carried across analyses are `set` variables. After `noise` the current plot holds the totals, and `setplot previous` reaches the spectra.
