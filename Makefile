@@ -14,13 +14,14 @@ all: netlists rtl layout model
 # TOOLS
 # gnuplot is the one Debian package that the kit image lacks; the rest must be
 # on the machine already, and a missing one stops the build before any run.
-TOOLS := xschem ngspice iverilog vvp openvaf tclsh gnuplot magic netgen klayout signoff rsync patch
+TOOLS := xschem ngspice iverilog vvp openvaf yosys openroad tclsh gnuplot magic netgen klayout signoff rsync patch
 tools:
 	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	@status=0; for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; status=1; }; done; \
 	echo 'package require tcltest' | tclsh >/dev/null 2>&1 || { echo "missing tool: tcltest"; status=1; }; \
 	[ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "missing tool: ngspice's ivlng.so for d_cosim"; status=1; }; \
 	[ -n "$(PDK_ROOT)" ] && [ -d "$(PDK_ROOT)/sky130A" ] || { echo "missing kit: PDK_ROOT/sky130A"; status=1; }; \
+	[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "missing tool: the OpenROAD flow scripts in FLOW_HOME"; status=1; }; \
 	exit $$status
 
 netlists: $(NETLISTS)
