@@ -99,10 +99,12 @@ loop-mismatch: all
 	tclsh scripts/record.tcl $(RUNS) loop_mismatch
 
 # Long records of the model with heron_seq at fast_hot, one after another,
-# about 100 minutes of CPU in all. MODEL_PARAMS names a model_params.spice of
-# that corner; without it the model runs at its defaults.
+# about 100 minutes of CPU in all, on the parameters that the model bench
+# measures at fast_hot
+FAST_HOT_PARAMS := build/runs/model_fast_hot/spec/model/fast_hot/model_params.spice
 records: all
-	tclsh scripts/model_records.tcl $(RUNS) --plot doc/img/model_record_fast_hot.png $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
+	signoff sim signoff/heron.toml model --corner fast_hot --out build/runs/model_fast_hot
+	tclsh scripts/model_records.tcl $(RUNS) --params $(FAST_HOT_PARAMS) --plot doc/img/model_record_fast_hot.png
 
 # ERROR BUDGET
 # Netlist variants of the top cell: each block on a supply of its own, and

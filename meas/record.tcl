@@ -175,7 +175,7 @@ proc record::check {rows interval rail_low rail_high} {
 
     set holds [edges $rows cal fall]
     if {[llength $holds] == 0} {
-        return [list [list "no hold edge: cal never falls"] 0 {}]
+        return [list [list "no hold edge: cal never falls"] 0 {} {}]
     }
     set first_hold [lindex $holds 0]
     set failures {}
@@ -185,8 +185,12 @@ proc record::check {rows interval rail_low rail_high} {
     }
 
     # OUTPUT RANGE
+    # Once a recalibration is overdue ready is low, and out may then drift to
+    # a rail; that is reported, and only a rail while ready is high fails.
     lappend failures {*}[stretches $rows $first_hold \
-        "\$out < $rail_low || \$out > $rail_high" "out on a rail"]
+        "\$ready >= $logic && (\$out < $rail_low || \$out > $rail_high)" "out on a rail while ready"]
+    set blind [stretches $rows $first_hold \
+        "\$ready < $logic && (\$out < $rail_low || \$out > $rail_high)" "out on a rail with ready low"]
     variable settle
     variable window
     foreach hold $holds {
@@ -248,7 +252,7 @@ proc record::check {rows interval rail_low rail_high} {
             }
         }
     }
-    return [list $failures [llength $starts] $held]
+    return [list $failures [llength $starts] $held $blind]
 }
 
 proc record::main {argv} {
@@ -268,13 +272,16 @@ proc record::main {argv} {
     }
     if {[catch {
         set rows [read $path]
-        lassign [check $rows $interval {*}$rails] failures starts held
+        lassign [check $rows $interval {*}$rails] failures starts held blind
     } message]} {
         puts stderr $message
         exit 1
     }
     foreach failure $failures {
         puts "failed: $failure"
+    }
+    foreach stretch $blind {
+        puts "seen: $stretch"
     }
     puts "record_recalibrations = $starts"
     if {$held ne ""} {

@@ -129,7 +129,13 @@ test band-drift {drift between recalibrations is judged by the rails alone} -bod
 
 test rail-low {out near the low rail after the hold edge fails} -body {
     failures [with [clean] 0.900 out 0.12] 1
-} -result {{out on a rail from 0.9000 s to 0.9000 s}}
+} -result {{out on a rail while ready from 0.9000 s to 0.9000 s}}
+
+test rail-blind {out on a rail with ready low is reported, not failed} -body {
+    set rows [with [with [clean] 0.900 out 0.12] 0.900 ready 0.0]
+    lassign [record::check $rows 1 0.15 1.65] failures - - blind
+    list $failures $blind
+} -result {{} {{out on a rail with ready low from 0.9000 s to 0.9000 s}}}
 
 test rail-high {out near the high rail fails} -body {
     llength [failures [with [clean] 0.900 out 1.68] 1]

@@ -75,7 +75,7 @@ lna_core holds both LNAs and the shared feedback string. It is drawn by layout/l
 | `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
 | `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 16 minutes on 8 cores |
 
-`make layout` writes build/layout/lna_core.mag and .gds in a few seconds, and `make layout-png` redraws doc/img/lna_core_layout.png from it. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. Each keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run.
+`make layout` writes build/layout/lna_core.mag and .gds in a few seconds, and `make layout-png` redraws doc/img/lna_core_layout.png from it. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners) in about 10 minutes. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, about 100 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
 
 ## Ports
 
