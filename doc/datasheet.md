@@ -188,7 +188,7 @@ The long records run the model at fast_hot with heron_seq in d_cosim for a minut
 
 ## Curves
 
-Gain, noise, rejection and calibration come from `make datasheet-plots` (signoff sim of gain, noise, psrr and calibrate at the three corners), and the record from `make records`.
+Gain, noise, rejection and calibration come from `make datasheet-plots` at commit 8d12589 (signoff sim of gain, noise, psrr and calibrate at the three corners on the extracted core), the record from `make records`, and the layout from `make layout-png`.
 
 ![held gain against frequency](img/gain_frequency.png)
 
