@@ -110,7 +110,9 @@ others run in CI through ``signoff run``.
        the 10 minutes in the first. The XSPICE
        digital clock that should then take over stops in d_cosim with a time
        reversal, so the analog clock stays and the miss is on the pending
-       list (readout_cpu). CI as a whole took 15 minutes.
+       list (readout_cpu). CI as a whole took 15 minutes. On the extracted
+       core it took 845 to 862 s a corner in the CI run of commit f7fd0f9,
+       where CI as a whole took 1220 s.
      - readout at three corners (doc/runs/readout_*.txt, five runs sharing
        the machine: 700 to 712 s).
    * - 10

@@ -21,7 +21,7 @@ The datasheet, doc/datasheet.md, gives the ports, operating conditions, electric
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a fresh clone of commit 06dc082 with an empty HOME (2026-12-23, 945 s on 8 cores), which ran `signoff run` on signoff/heron.toml and signoff/lna_core.toml. The view is the netlist that the row's bench simulated. "extracted" means that the two LNAs and their feedback string are the drawn lna_core, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics with estimated inner wire loads. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
+Every figure below is from one run of `.ci/run` in a fresh clone of commit f7fd0f9 with an empty HOME (2026-12-23, 1220 s on 8 cores, with four long model records running at low priority beside it), which ran `signoff run` on signoff/heron.toml and signoff/lna_core.toml. The view is the netlist that the row's bench simulated. "extracted" means that the two LNAs and their feedback string are the drawn lna_core, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics with estimated inner wire loads. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -41,20 +41,24 @@ Every figure below is from one run of `.ci/run` in a fresh clone of commit 06dc0
 | supply_current: without arrays and reference | at most 40 uA | 20.2 uA | tt | extracted | met |
 | lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 55.9 deg | fast_hot, common mode | schematic | met |
 | subtractor_stability | at least 45 deg | 77.1 deg | fast_hot | schematic | met |
-| cal_loop_stability: at the calibrated point | at least 45 deg | 64.5 deg | fast_hot | extracted | met |
+| cal_loop_stability: at the calibrated point | at least 45 deg | 64.5 deg | fast_hot | schematic | met |
+| model_agreement: model against transistors, held gain at 2 Hz | at most 0.3 dB | 0.0055 dB | fast_hot | model, extracted | met |
+| model_gain: the model's held gain at 2 Hz | 59 to 61 dB | 59.86 dB | fast_hot | model | met |
+| sequencer_bench: failed checks, Icarus bench and model record in d_cosim | 0 | 0 | | RTL, model | met |
+| sequencer_reset: unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
+| flow_violations: routing, antenna and DRC after the stock flow | 0 | 0 | | routed block | met |
+| flow_slack_slow: worst setup or hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | 0.627 ns | | routed block | met |
+| flow_slack_fast: the same, ff -40 C 1.95 V | at least 0 ns | 0.157 ns | | routed block | met |
 | core_noise: the drawn core alone, input-referred, from .noise | at most 3 uV | 0.67 uV | fast_hot | extracted | met |
 | lna_core DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | 0 errors, match | | drawn | met |
-| model_agreement, model_gain | | | | | pending: the Verilog-A model is not built |
-| sequencer_bench, sequencer_reset | | | | | pending: the sequencer bench is not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | | | | | pending: the logic flow is not built |
 
-signoff/lna_core.toml ends SIGNOFF PASS, with the planted layout fault (one input-pair segment with its gate on inp) caught by LVS. signoff/heron.toml ends SIGNOFF OPEN, open only for the rows of the model, the sequencer bench and the flow, with the planted circuit fault (cal_ota's inputs swapped) caught by cal_error.
+Both configurations end SIGNOFF PASS. The four planted faults are caught: cal_ota's inputs swapped in the top level by cal_error (884 mV at fast_hot), one of R2's two units left out of lna_fb by model_gain (65.84 dB, since the model takes its LNA gain from the lna and lna_fb schematics), a recalibration that ignores quiet by sequencer_bench (23 failed checks), and one input-pair segment with its gate on inp by lna_core's LVS.
 
-Other figures of the same run: the hand-motion pulse gives 46.9 to 47.3 mV peak to peak at out, the calibration loop crosses over at 136 to 161 Hz, each LNA's closed-loop bandwidth is 2.9 to 3.5 kHz, and the readout bench took 685 to 706 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). `make readout` from a fresh clone of commit 3730a6c took 874 s of CPU at tt. A second `.ci/run` in a fresh clone of commit 0eb90da gave the same figure for every row in 1118 s, with 835 to 862 s of CPU a corner for the readout bench. The trim range at full steering is +3.89 and -4.17 mV at slow_cold, +4.44 and -4.84 mV at tt and +4.98 and -5.47 mV at fast_hot (doc/runs/trim_range_*.txt, commit df3973c), which is 7.2 times the 0.54 mV offset sigma that 20 seeds give at slow_cold on the schematic core. Calibration with 3.23 mV (6 sigma) forced at slow_cold leaves 0.12 and 0.45 mV at out for the two signs (doc/runs/calibrate_plus6sigma_slow.txt and calibrate_minus6sigma_slow.txt, commit d64ec1a).
+Other figures of the same run: the model's 0.5 s drift after calibration at +2 and -2 mV is 19.6 and 22.6 mV at fast_hot against the drift bench's 19.9 and 20.4 mV on transistors, the readout bench took 845 to 862 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending), and tcltest ran 124 cases with no failure. The error budget by block, the longest safe recalibration interval against temperature and the model's parameters at each corner are in the datasheet.
 
-What is not met or not built is listed in signoff/pending, which `make test` prints: the model, recalibration, the sequencer bench and flow, the planted logic and model faults, the datasheet, and the readout bench's CPU budget.
+What is not met stays in signoff/pending, which `make test` prints: only the readout bench's CPU budget.
 
-The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 60 uV chop from 0.1 to 1.1 s, and the slower hand-motion pulse from 1.6 s (the same CI run, commit 06dc082).
+The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 60 uV chop from 0.1 to 1.1 s, and the slower hand-motion pulse from 1.6 s (the CI run of commit 06dc082; the power-up sequence is the same with interval 0).
 
 ![out against time at tt](doc/img/readout_tt.png)
 
@@ -72,8 +76,8 @@ lna_core holds both LNAs and the shared feedback string. It is drawn by layout/l
 
 | command | what it does |
 |---|---|
-| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
-| `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 16 minutes on 8 cores |
+| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer, the model and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
+| `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 20 minutes on 8 cores |
 
 `make layout` writes build/layout/lna_core.mag and .gds in a few seconds, and `make layout-png` redraws doc/img/lna_core_layout.png from it. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners) in about 10 minutes. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, about 100 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
 
