@@ -1,0 +1,5 @@
+# page
+<!-- characteristics begin -->
+old table
+<!-- characteristics end -->
+tail
