@@ -111,8 +111,8 @@ others run in CI through ``signoff run``.
        digital clock that should then take over stops in d_cosim with a time
        reversal, so the analog clock stays and the miss is on the pending
        list (readout_cpu). CI as a whole took 15 minutes. On the extracted
-       core it took 845 to 862 s a corner in the CI run of commit f7fd0f9,
-       where CI as a whole took 1220 s.
+       core it took 677 to 698 s a corner in the CI run of commit 2303d11,
+       where CI as a whole took 950 s.
      - readout at three corners (doc/runs/readout_*.txt, five runs sharing
        the machine: 700 to 712 s).
    * - 10
@@ -131,8 +131,10 @@ others run in CI through ``signoff run``.
        measured drift reaches the output range (about 8 s at the drift
        limit), so codes 1 to 7 give 0.5 to 3.5 s in 0.5 s steps.
      - sequencer bench in CI (the period of every code, measured in cycles);
-       model record at fast_hot with interval 7
-       (doc/runs/model_record_interval7.txt).
+       model record of a minute at fast_hot with interval 7 on the measured
+       fast_hot parameters: out drifts about 150 mV between recalibrations
+       and never nears a rail while ready is high
+       (doc/runs/model_record_interval7.txt, commit 88861ae).
    * - 12
      - The array mirror's output devices (6/6 um PMOS at 1 uA) carry 82% of
        the noise power, 1.35 mV each at out, so the readout gives 2.1 uV
@@ -173,7 +175,9 @@ others run in CI through ``signoff run``.
        magnitude, taken from cal_ota and cal_hold on transistors. The model
        bench calibrates the model from power-up at +2 and -2 mV and fails
        unless out is within 30 mV of vref 1 ms after the hold edge.
-     - model bench at three corners in CI.
+     - model bench at three corners in CI: the model calibrates to within
+       0.05 mV of vref at both signs. A copy with the sign flipped sat 800 mV
+       from vref and failed the bench (a scratch run, not recorded).
    * - 16
      - Hold leakage fitted from a short nominal transient is either near zero
        or the settling droop, so long model records are off by a factor of
@@ -183,7 +187,9 @@ others run in CI through ``signoff run``.
        currents into sources holding the pair at its +2 and -2 mV calibrated
        points, with the stated 50 fA added, and prints the model's 0.5 s
        drift (model_drift_mv) beside the drift bench's figure.
-     - model bench and drift at fast_hot in CI.
+     - model bench and drift at fast_hot in CI: 19.6 and 22.6 mV on the
+       model against 19.9 and 20.4 mV on transistors (CI run of commit
+       2303d11).
    * - 17
      - A recalibration retried every 0.25 s can be deferred without bound, so
        13 to 20 s of motion at fast_hot rails out while ready is high.
@@ -191,8 +197,10 @@ others run in CI through ``signoff run``.
      - ready falls once a recalibration is one interval overdue, until one
        has run.
      - sequencer bench in CI (the overdue rule, to the cycle); model record
-       at fast_hot with 20 s of motion at interval 7
-       (doc/runs/model_record_motion_20s.txt).
+       at fast_hot with 20 s of motion at interval 7: ready fell at 7.07 s,
+       out reached the swing limit from 18.5 s with ready low, and ready rose
+       after the recalibration at 22.07 s
+       (doc/runs/model_record_motion_20s.txt, commit 88861ae).
    * - 18
      - An input arriving during a 62.5 ms recalibration is half stored,
        leaving out up to 46 mV off vref when the hand leaves.
@@ -200,9 +208,11 @@ others run in CI through ``signoff run``.
      - The recalibration CAL is 48 cycles (11.7 ms) while the power-up CAL
        stays 256, and a recalibration followed within 0.5 s by a fall of
        quiet is repeated once quiet returns.
-     - sequencer bench in CI (the repeat window); model record with a hand
-       entering as a recalibration starts, at interval 1
-       (doc/runs/model_record_hand_at_recal.txt).
+     - sequencer bench in CI (the repeat window, and the model record below
+       at typical parameters); model record at fast_hot with a hand step at
+       1.085 s, as a recalibration starts: the recalibration was repeated at
+       1.786 s and out then sat within 0.86 mV of vref
+       (doc/runs/model_record_hand_at_recal.txt, commit 88861ae).
 
 Crossings and loop mismatch
 ---------------------------

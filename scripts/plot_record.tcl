@@ -23,7 +23,7 @@ set script [join [list \
     "set size 1,0.62" \
     "set origin 0,0.36" \
     "set ylabel 'out - vref (mV)'" \
-    "set yrange \[-80:80\]" \
+    "set yrange \[-300:100\]" \
     "set format x ''" \
     "set key off" \
     "plot '$wave_path' using 1:((\$2-\$4)*1000) with lines lw 1 lc rgb '#1f4e99'" \
