@@ -178,7 +178,7 @@ The hold pair leaks, so out drifts between calibrations. The drift bench calibra
 | ff, 1.98 V | 27 | 18.4 | 36.9 | 781 | 10.6 |
 | ff, 1.98 V | 70 | 20.4 | 40.8 | 781 | 9.6 |
 
-The drift is the larger of the two signs of offset. The rows at -20 C and 27 C are recorded runs of the drift bench (doc/runs/drift_slow_cold.txt, drift_fast_cold.txt, drift_tt.txt and drift_fast_room.txt, commit 803a969), and the row at 70 C is the drift row of the CI run named under Electrical characteristics. The room is the distance from vref to the nearer end of the output swing that the model bench measures on the subtractor at the corner, less the 60 mV of the largest input. A recalibration can be deferred by one interval before ready falls, so out must stay in range for two intervals, and the longest safe interval is the room over twice the rate.
+The drift is the larger of the two signs of offset. The rows at -20 C and 27 C are recorded runs of the drift bench (doc/runs/drift_slow_cold.txt, drift_fast_cold.txt, drift_tt.txt and drift_fast_room.txt, commit 803a969), and the row at 70 C is the drift row of the CI run named under Electrical characteristics. The room is the distance from vref to the nearer end of the output swing that the model bench measures on the subtractor at the corner (fast_hot's for every ff row), less the 60 mV of the largest input. A recalibration can be deferred by one interval before ready falls, so out must stay in range for two intervals, and the longest safe interval is the room over twice the rate.
 
 Most of the drift comes from the stated 50 fA of leakage mismatch, which moves the hold pair by 2.5 mV/s whatever the temperature. The devices' own leakage adds to it as the temperature rises. Every interval code, up to 3.5 s at code 7, therefore has a margin of at least 2.7 at every temperature in the range. At the specification's drift limit (60 mV in 0.5 s) the safe interval would shrink to about 3.2 s at the fast corner.
 
