@@ -1,5 +1,6 @@
 # Model bench: block parameters on transistors at the corner, then the Verilog-A model against the readout
 source [file join [file dirname [info script]] .. meas model_fit.tcl]
+source [file join [file dirname [info script]] model_deck.tcl]
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -15,50 +16,23 @@ if {![file exists $osdi]} {
     exit 2
 }
 
+# The corner's kit models and the listed cells, from signoff
+set corner [file join $rundir corner.spice]
+set channel [open $corner w]
+puts $channel ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)"
+close $channel
+
 # RUN ONE DECK
-# The project files that a deck includes are written into it, with $ROOT
-# for the project's folder (d_cosim's path), and the corner's header and
-# cells come first. Every deck runs in a folder of its own.
-proc expand {path} {
-    global root
-
-    set lines {}
-    foreach line [split [text::slurp [file join $root $path] "model bench"] \n] {
-        if {[regexp {^\.include ((benches|netlist)/\S+)\s*$} $line -> included]} {
-            lappend lines "* from $included" {*}[expand $included]
-            continue
-        }
-        lappend lines [string map [list {$ROOT} $root] $line]
-    }
-    return $lines
-}
-
-proc run_deck {deck names} {
-    global root rundir osdi env
-
-    set name [file rootname [file tail $deck]]
-    set folder [file join $rundir $name]
-    file mkdir $folder
-    set lines [expand $deck]
-    set body [lrange $lines 1 end]
-    set text [join [list [lindex $lines 0] \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$body] \n]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $text
-    close $channel
-
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
-    close $channel
-
-    set log [file join $folder run.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]
-    if {$status} {
-        puts stderr "model bench: $deck failed; its log is $log"
+# Each deck runs in a folder of its own through model_deck, which inlines the
+# project's includes; a failed simulation ends the bench.
+proc run_deck {deck names {options {}}} {
+    global rundir corner
+    set folder [file join $rundir [file rootname [file tail $deck]]]
+    if {[catch {model_deck::run $deck $folder [dict merge [dict create header $corner settings {}] $options]} message]} {
+        puts stderr "model bench: $deck failed: [lindex [split $message \n] 0]; its log is [file join $folder run.log]"
         exit 1
     }
-    return [modelfit::figures $log $names]
+    return [modelfit::figures [file join $folder run.log] $names]
 }
 
 proc put {name value {format %.4g}} {
@@ -121,12 +95,9 @@ foreach {key value} $parameters {
 }
 
 # MODEL RUNS
-foreach deck {benches/model/held.sp benches/model/calibrate.sp} {
-    file mkdir [file join $rundir [file rootname [file tail $deck]]]
-    file copy -force [file join $rundir model_params.spice] [file join $rundir [file rootname [file tail $deck]]]
-}
-set held [run_deck benches/model/held.sp {model_gain_2hz_db model_noise_uv}]
-set calibration [run_deck benches/model/calibrate.sp {model_cal_error_mv model_drift_mv}]
+set card [dict create params [file join $rundir model_params.spice]]
+set held [run_deck benches/model/held.sp {model_gain_2hz_db model_noise_uv} $card]
+set calibration [run_deck benches/model/calibrate.sp {model_cal_error_mv model_drift_mv} $card]
 
 set readout_db [expr {20 * log10($readout_gain_2hz)}]
 set model_db [dict get $held model_gain_2hz_db]

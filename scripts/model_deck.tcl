@@ -114,6 +114,11 @@ proc model_deck::run {deck rundir options} {
     puts $channel [cell_library]
     close $channel
 
+    # the settings of signoff's own runs, one thread among them
+    set channel [open [file join $rundir .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+
     set params [file join $rundir model_params.spice]
     if {[dict exists $options params]} {
         set source [file normalize [dict get $options params]]
