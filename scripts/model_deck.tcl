@@ -97,6 +97,69 @@ proc model_deck::set_params {text settings} {
     return $text
 }
 
+# SIMULATE
+# ngspice with Icarus in d_cosim can deadlock: both threads of the shim wait
+# on each other and the run uses no more CPU. A run whose ngspice gains no CPU
+# time for stall_seconds is ended and started once more; a second stall is an
+# error. Returns the exit status of ngspice.
+set model_deck::stall_seconds 120
+
+proc model_deck::cpu_ticks {shell} {
+    set ticks 0
+    if {[catch {open /proc/$shell/task/$shell/children r} channel]} {
+        return $ticks
+    }
+    set children [read $channel]
+    close $channel
+    foreach child $children {
+        if {![catch {open /proc/$child/stat r} channel]} {
+            set fields [split [lindex [split [read $channel] )] end]]
+            close $channel
+            set ticks [expr {$ticks + [lindex $fields 12] + [lindex $fields 13]}]
+        }
+    }
+    return $ticks
+}
+
+proc model_deck::simulate {rundir} {
+    variable stall_seconds
+    set done [file join $rundir run.status]
+    for {set attempt 1} {$attempt <= 2} {incr attempt} {
+        file delete $done
+        set shell [exec sh -c "cd '$rundir' && ngspice -b run.sp >run.log 2>&1; echo \$? >run.status" &]
+        set last -1
+        set still 0
+        while {![file exists $done] && $still < $stall_seconds} {
+            after 1000
+            set ticks [cpu_ticks $shell]
+            if {$ticks == $last} {
+                incr still
+            } else {
+                set still 0
+                set last $ticks
+            }
+        }
+        if {[file exists $done]} {
+            after 100
+            set channel [open $done r]
+            set status [string trim [read $channel]]
+            close $channel
+            return [expr {$status eq "0" ? 0 : 1}]
+        }
+        set channel [open /proc/$shell/task/$shell/children r]
+        set children [read $channel]
+        close $channel
+        foreach child $children {
+            catch {exec kill $child}
+        }
+        puts stderr "model_deck: ngspice in $rundir used no CPU for $stall_seconds s (a d_cosim deadlock), attempt $attempt ended"
+        while {![file exists $done]} {
+            after 100
+        }
+    }
+    error "model_deck: ngspice stalled twice in $rundir"
+}
+
 # RUN
 proc model_deck::run {deck rundir options} {
     file mkdir $rundir
@@ -144,7 +207,7 @@ proc model_deck::run {deck rundir options} {
     close $channel
 
     set log [file join $rundir run.log]
-    set status [catch {exec sh -c "cd '$rundir' && ngspice -b run.sp >run.log 2>&1"} message]
+    set status [simulate $rundir]
     set channel [open $log r]
     set output [read $channel]
     close $channel

@@ -59,4 +59,40 @@ test header-unknown {a corner the project does not have fails} -body {
     model_deck::corner_header nokit_corner
 } -returnCodes error -result {model_deck: unknown corner 'nokit_corner'}
 
+# SIMULATE
+# A fake ngspice on the path: one that sleeps uses no CPU, as a deadlocked
+# d_cosim run does, and one that exits at once gives its status.
+proc fake_ngspice {body} {
+    set bin [file join $::root build tests model_deck_bin]
+    file mkdir $bin
+    set channel [open [file join $bin ngspice] w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+
+proc with_path {bin script} {
+    set saved $::env(PATH)
+    set ::env(PATH) "$bin:$saved"
+    set saved_stall $model_deck::stall_seconds
+    set model_deck::stall_seconds 3
+    set code [catch {uplevel 1 $script} result]
+    set ::env(PATH) $saved
+    set model_deck::stall_seconds $saved_stall
+    return -code $code $result
+}
+
+test simulate-status {an ngspice that ends gives its exit status} -body {
+    set bin [fake_ngspice "exit 0"]
+    set good [with_path $bin {model_deck::simulate [scratch]}]
+    set bin [fake_ngspice "exit 3"]
+    list $good [with_path $bin {model_deck::simulate [scratch]}]
+} -result {0 1}
+
+test simulate-stall {an ngspice that uses no CPU is ended, run again, and fails the second time} -body {
+    set bin [fake_ngspice "exec sleep 600"]
+    with_path $bin {model_deck::simulate [scratch]}
+} -returnCodes error -match glob -result {model_deck: ngspice stalled twice in *}
+
 cleanupTests
