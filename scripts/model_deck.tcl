@@ -49,8 +49,23 @@ proc model_deck::cell_library {} {
 
 # FLATTEN
 # Project includes are inlined and $ROOT takes the project's path, since
-# d_cosim and pre_osdi read file names as they stand. Files of the run folder
-# stay as includes.
+# d_cosim and pre_osdi read file names as they stand. The path is relative to
+# the run folder, because ngspice lowercases the netlist, d_cosim's file name
+# with it, and a clone in a folder with capitals then loses heron_seq.vvp.
+# Files of the run folder stay as includes.
+proc model_deck::relative {from to} {
+    set from [file split [file normalize $from]]
+    set to [file split [file normalize $to]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to]
+            && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    lappend parts {*}[lrange $to $common end]
+    return [expr {[llength $parts] ? [file join {*}$parts] : "."}]
+}
+
 proc model_deck::flatten {path rundir {depth 0}} {
     variable root
     if {$depth > 8} {
@@ -77,7 +92,7 @@ proc model_deck::flatten {path rundir {depth 0}} {
             lappend out "* from $name" [flatten $target $rundir [expr {$depth + 1}]]
             continue
         }
-        lappend out [regsub -all -nocase {\$ROOT} $line $root]
+        lappend out [string map [list {$ROOT} [relative $rundir $root]] $line]
     }
     return [join $out \n]
 }

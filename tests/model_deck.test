@@ -20,11 +20,12 @@ test flatten-inline {a project include is written into the deck} -body {
     expr {[string first "rpart a 0 1k" $text] > 0}
 } -result 1
 
-test flatten-root {$ROOT takes the project's path} -body {
+test flatten-root {$ROOT takes the project's path, relative to the run folder} -body {
     set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]
     regexp -line {^pre_osdi (\S+)$} $text -> path
-    string equal $path [file join $root build model heron_readout.osdi]
-} -result 1
+    list [string match ../* $path] \
+        [string equal [file normalize [file join [scratch] $path]] [file join $root build model heron_readout.osdi]]
+} -result {1 1}
 
 test flatten-run-folder {a file of the run folder stays an include} -body {
     set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]

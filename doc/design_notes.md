@@ -85,4 +85,4 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **The model bench could not run the sequencer.** A command bench receives only the cells of its list, so d_cosim's output buffers were missing until sky130_fd_sc_hd__buf_2 joined the list.
 - **A recorded run in a clean work tree stopped at once.** heron.toml loads the model's OSDI for every bench, so even a transistor-only run needs `make model` first. The make targets depend on `all`, which builds it.
 - **ngspice control-language traps met in the budget and model decks.** `$name[acmag]` indexes the variable name, so an instance source is altered as `alter v.xdut.vsupply_$block acmag = 1`. A vector made before an `op` is gone from the new plot, so values carried across analyses are `set` variables. After `noise` the current plot holds the totals, and `setplot previous` reaches the spectra.
-- **A CI run hung in the sequencer bench.** The hand-step record's ngspice sat for 19 minutes with 4 s of CPU. Both threads of the Icarus shim for d_cosim were waiting on each other (run_vvp and cr_yield_to_sim in pthread_cond_wait), a deadlock in the shim that did not recur in other runs. model_deck now watches the CPU time of ngspice, ends a run that gains none for 120 s, and starts it once more. A second stall is an error, so a hang never passes.
+- **A CI run in a fresh clone hung in the sequencer bench and failed the model bench.** The clone lay in a folder with capitals (/tmp/tmp.gf1m67zXoK), and ngspice lowercases the netlist, d_cosim's file name with it, so Icarus could not open heron_seq.vvp. The model's calibrate deck then never left PRESET, and the hand-step record deadlocked in the shim (both threads in pthread_cond_wait, 4 s of CPU in 19 minutes). model_deck now writes $ROOT as a path relative to the run folder, which stays lowercase. It also ends a run whose ngspice gains no CPU time for 120 s and starts it once more, so a hang of the shim fails within minutes, and a second stall is an error.
