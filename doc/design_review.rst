@@ -111,8 +111,8 @@ others run in CI through ``signoff run``.
        digital clock that should then take over stops in d_cosim with a time
        reversal, so the analog clock stays and the miss is on the pending
        list (readout_cpu). CI as a whole took 15 minutes. On the extracted
-       core it took 677 to 698 s a corner in the CI run of commit 2303d11,
-       where CI as a whole took 950 s.
+       core it took 832 to 856 s a corner in the CI run of commit 18a37cd,
+       where CI as a whole took 1127 s.
      - readout at three corners (doc/runs/readout_*.txt, five runs sharing
        the machine: 700 to 712 s).
    * - 10
@@ -189,7 +189,7 @@ others run in CI through ``signoff run``.
        drift (model_drift_mv) beside the drift bench's figure.
      - model bench and drift at fast_hot in CI: 19.6 and 22.6 mV on the
        model against 19.9 and 20.4 mV on transistors (CI run of commit
-       2303d11).
+       18a37cd).
    * - 17
      - A recalibration retried every 0.25 s can be deferred without bound, so
        13 to 20 s of motion at fast_hot rails out while ready is high.

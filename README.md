@@ -21,7 +21,7 @@ The datasheet, doc/datasheet.md, gives the ports, operating conditions, electric
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a fresh clone of commit 2303d11 with an empty HOME (2026-12-23, 950 s on 8 cores, with two long model records running at low priority beside it), which ran `signoff run` on signoff/heron.toml and signoff/lna_core.toml. The view is the netlist that the row's bench simulated. "extracted" means that the two LNAs and their feedback string are the drawn lna_core, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics with estimated inner wire loads. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
+Every figure below is from one run of `.ci/run` in a fresh clone of commit 18a37cd with an empty HOME (2026-12-23, 1127 s on 8 cores, in a folder with capitals in its path), which ran `signoff run` on signoff/heron.toml and signoff/lna_core.toml. The view is the netlist that the row's bench simulated. "extracted" means that the two LNAs and their feedback string are the drawn lna_core, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics with estimated inner wire loads. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below is from one run of `.ci/run` in a fresh clone of commit 2303d
 
 Both configurations end SIGNOFF PASS. The four planted faults are caught: cal_ota's inputs swapped in the top level by cal_error (884 mV at fast_hot), one of R2's two units left out of lna_fb by model_gain (65.84 dB, since the model takes its LNA gain from the lna and lna_fb schematics), a recalibration that ignores quiet by sequencer_bench (23 failed checks), and one input-pair segment with its gate on inp by lna_core's LVS.
 
-Other figures of the same run: the model's 0.5 s drift after calibration at +2 and -2 mV is 19.6 and 22.6 mV at fast_hot against the drift bench's 19.9 and 20.4 mV on transistors, the readout bench took 677 to 698 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending), and tcltest ran 134 cases with no failure. An earlier run of commit f7fd0f9, beside four records, gave the same figure for every row in 1220 s. The error budget by block, the longest safe recalibration interval against temperature and the model's parameters at each corner are in the datasheet.
+Other figures of the same run: the model's 0.5 s drift after calibration at +2 and -2 mV is 19.6 and 22.6 mV at fast_hot against the drift bench's 19.9 and 20.4 mV on transistors, the readout bench took 832 to 856 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending), and tcltest ran 136 cases with no failure. Earlier runs of commits f7fd0f9 and 2303d11 gave the same figure for every row in 1220 and 950 s. The error budget by block, the longest safe recalibration interval against temperature and the model's parameters at each corner are in the datasheet.
 
 What is not met stays in signoff/pending, which `make test` prints: only the readout bench's CPU budget.
 
