@@ -42,6 +42,7 @@ cw_hold_n hold_n 0 15f
 cw_sens_a sens_a 0 30f
 cw_sens_b sens_b 0 30f
 cw_v_mid v_mid 0 10f
+.include benches/lib/cal_loads.spice
 
 * LOOP PROBE
 * The probe carries no DC, so the operating point is the calibrated one.

@@ -314,44 +314,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1400 0 0 {name=C2 model=cap_mim_m3_1 W=50
 C {lab_pin.sym} 1500 1370 0 0 {name=l195 lab=hold_n}
 C {lab_pin.sym} 1500 1430 0 0 {name=l196 lab=vss}
 T {matched dummy 20 pF} 1530 1380 0 0 0.2 0.2 {}
-T {WIRE LOADS} -200 1520 0 0 0.4 0.4 {}
-C {capa.sym} 0 1600 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 1570 0 0 {name=l197 lab=ota}
-C {lab_pin.sym} 0 1630 0 0 {name=l198 lab=vss}
-T {wire load} 10 1590 0 0 0.2 0.2 {}
-C {capa.sym} 300 1600 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 300 1570 0 0 {name=l199 lab=tee_p}
-C {lab_pin.sym} 300 1630 0 0 {name=l200 lab=vss}
-T {wire load} 310 1590 0 0 0.2 0.2 {}
-C {capa.sym} 600 1600 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 600 1570 0 0 {name=l201 lab=tee_n}
-C {lab_pin.sym} 600 1630 0 0 {name=l202 lab=vss}
-T {wire load} 610 1590 0 0 0.2 0.2 {}
-C {capa.sym} 900 1600 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 900 1570 0 0 {name=l203 lab=push}
-C {lab_pin.sym} 900 1630 0 0 {name=l204 lab=vss}
-T {wire load} 910 1590 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1600 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 1200 1570 0 0 {name=l205 lab=pull}
-C {lab_pin.sym} 1200 1630 0 0 {name=l206 lab=vss}
-T {wire load} 1210 1590 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1600 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1500 1570 0 0 {name=l207 lab=pull_low}
-C {lab_pin.sym} 1500 1630 0 0 {name=l208 lab=vss}
-T {wire load} 1510 1590 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1600 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 1800 1570 0 0 {name=l209 lab=replica}
-C {lab_pin.sym} 1800 1630 0 0 {name=l210 lab=vss}
-T {wire load} 1810 1590 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1600 0 0 {name=Cw8 m=1 value=5f}
-C {lab_pin.sym} 2100 1570 0 0 {name=l211 lab=sink_a}
-C {lab_pin.sym} 2100 1630 0 0 {name=l212 lab=vss}
-T {wire load} 2110 1590 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=Cw9 m=1 value=5f}
-C {lab_pin.sym} 0 1770 0 0 {name=l213 lab=sink_b}
-C {lab_pin.sym} 0 1830 0 0 {name=l214 lab=vss}
-T {wire load} 10 1790 0 0 0.2 0.2 {}
-C {capa.sym} 300 1800 0 0 {name=Cw10 m=1 value=5f}
-C {lab_pin.sym} 300 1770 0 0 {name=l215 lab=pbias}
-C {lab_pin.sym} 300 1830 0 0 {name=l216 lab=vss}
-T {wire load} 310 1790 0 0 0.2 0.2 {}

@@ -104,20 +104,3 @@ C {lab_pin.sym} 1180 400 0 0 {name=l60 lab=drain_n}
 C {lab_pin.sym} 1220 370 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l62 lab=vdd}
 T {half of side n: the tails sum to twice I_ped, so fix_b stays at I_ped with no sink of its own} 1240 380 0 0 0.2 0.2 {}
-T {WIRE LOADS} -200 520 0 0 0.4 0.4 {}
-C {capa.sym} 0 600 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 570 0 0 {name=l63 lab=src_p}
-C {lab_pin.sym} 0 630 0 0 {name=l64 lab=vss}
-T {wire load} 10 590 0 0 0.2 0.2 {}
-C {capa.sym} 300 600 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 300 570 0 0 {name=l65 lab=src_n}
-C {lab_pin.sym} 300 630 0 0 {name=l66 lab=vss}
-T {wire load} 310 590 0 0 0.2 0.2 {}
-C {capa.sym} 600 600 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 600 570 0 0 {name=l67 lab=drain_p}
-C {lab_pin.sym} 600 630 0 0 {name=l68 lab=vss}
-T {wire load} 610 590 0 0 0.2 0.2 {}
-C {capa.sym} 900 600 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 900 570 0 0 {name=l69 lab=drain_n}
-C {lab_pin.sym} 900 630 0 0 {name=l70 lab=vss}
-T {wire load} 910 590 0 0 0.2 0.2 {}

@@ -11,18 +11,13 @@ xsub sub_p sub_n out ib_sub vdd vss subtractor
 xsub_fb out_a out_b sub_n sub_p out vref vss sub_fb
 
 * CALIBRATION LOOP
-xota out vref ota_out ib_ota vdd vss cal_ota
-xhold ota_out v_mid preset cal hold_p hold_n ib_hold vdd vss cal_hold
-xtrim hold_p hold_n sens_a sens_b ib_trim vdd vss trim_gm
+xcal out vref v_mid preset cal hold_p hold_n sens_a sens_b ib_ota ib_hold ib_trim vdd vss cal_core
 
 * WIRE LOADS, estimated
 cw_out_a out_a vss 20f
 cw_out_b out_b vss 20f
 cw_sub_p sub_p vss 10f
 cw_sub_n sub_n vss 10f
-cw_ota_out ota_out vss 10f
-cw_hold_p hold_p vss 15f
-cw_hold_n hold_n vss 15f
 cw_sens_a sens_a vss 30f
 cw_sens_b sens_b vss 30f
 cw_v_mid v_mid vss 10f
