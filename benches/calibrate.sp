@@ -50,9 +50,11 @@ meas tran i_arr_b avg i(v.xsens_b.vamm) from=t_idle to=t_to
 let supply = (-i_sup - i_arr_a - i_arr_b) * 1e6
 echo "supply_ua = $&supply"
 
-* output during calibration, zero outside it, for the crossing count
+* output during calibration, zero outside it, for the crossing count and the
+* settle time
 let dout = out_error * (time gt t_pre_fall) * (time lt t_cal_fall)
 wrdata cal_wave.txt dout
+wrdata cal_edge.txt v(cal)
 
 * output from power-up, for the datasheet
 wrdata cal_out.txt v(out)

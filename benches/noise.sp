@@ -2,17 +2,11 @@
 * The arrays are noiseless models in the specification, so their own device
 * noise is taken out by the post script.
 *
-* ngspice solves the operating point again for .noise, and from scratch it
-* does not find the held point (the hold-mode cells have nodes fed by pA).
-* The noise run therefore goes back to cal high, where the point is found
-* every time, with each hold node held in the band by 1 F to its tie source.
-* The loop is then far below the band, so the small-signal circuit is the
-* held one: the hold nodes are still, and the cal_hold output sees a short.
+* The held state is that of the gain bench: cal low, each hold node on its
+* tie at the calibrated voltage. ngspice solves the operating point again for
+* .noise, so an op of the same circuit right after it prints where out sat.
 .include benches/lib/readout_env.spice
 .include benches/lib/held.spice
-chold_p tie_p xdut.hold_p 1
-chold_n tie_n xdut.hold_n 1
-.csparam vdd_value={vdd}
 .option gmin=1e-15
 vsup vsrc 0 dc {vdd}
 vtemp_a temp_a 0 dc 0 ac 1
@@ -39,9 +33,13 @@ if held_error > 30
 end
 
 * OUTPUT NOISE, TOTAL AND BY DEVICE
-alter vcal dc = $&vdd_value
-alter rtie_p resistance = 1e18
-alter rtie_n resistance = 1e18
+* The op inside .noise misses the held point at gmin 1e-15 and falls back to
+* a transient op that leaves both arrays off with out still on vref. With the
+* ties at 1 kOhm (the 1e12 H still isolates the hold nodes in the band) the
+* hold nodes no longer feel gmin, so it goes back to 1e-12.
+alter rtie_p resistance = 1e3
+alter rtie_n resistance = 1e3
+option gmin=1e-12
 * the integrated plot is the current one after the analysis
 noise v(out) vtemp_a lin 46 0.5 5 1
 print all > noise_totals.txt
@@ -51,6 +49,16 @@ setplot previous
 let array_a = "onoise.m.xsens_a.xm1.msky130_fd_pr__nfet_01v8"
 let array_b = "onoise.m.xsens_b.xm1.msky130_fd_pr__nfet_01v8"
 wrdata noise_density.txt onoise_spectrum array_a array_b
+
+* POINT OF THE NOISE RUN
+op
+let noise_error = 1000 * (v(out) - v(vref))
+echo "noise_out_vref_mv = $&noise_error"
+let noise_error_abs = abs(noise_error)
+if noise_error_abs > 30
+  echo "error: out is more than 30 mV from vref at the point of the noise run"
+  quit 1
+end
 
 * GAIN IN THE BAND
 ac lin 10 0.5 5

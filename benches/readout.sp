@@ -2,6 +2,13 @@
 .include benches/lib/readout_env.spice
 .include benches/lib/sequencer.spice
 .include benches/lib/power_up.spice
+
+* CLOCK STOP
+* With interval 0 no pin of the readout moves after the hold edge (73.3 ms),
+* yet every clock edge sets a time step, so clk stops 10 ms after it, in the
+* low half of a period.
+.param t_clk_stop=83.47m
+.csparam clk_stop={t_clk_stop}
 .option gmin=1e-15
 
 * PIXEL STIMULUS
@@ -18,6 +25,12 @@ save v(out) v(vref) v(cal) v(sens_a) v(sens_b)
 tran 100u 2.2 0 1m
 
 meas tran t_cal_fall when v(cal)=0.9 fall=1
+let clk_after = 1000 * (clk_stop - t_cal_fall)
+echo "clk_stop_after_hold_ms = $&clk_after"
+if clk_after < 10
+  echo "error: clk stops less than 10 ms after the hold edge"
+  quit 1
+end
 echo "hold_edge_ms = $&t_cal_fall"
 
 * CHOPPED RESPONSE

@@ -21,7 +21,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l5 lab=nref}
 C {lab_pin.sym} 320 230 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 320 200 0 0 {name=l8 lab=vss}
-T {1:1 sink, W/L=1 so it stays saturated at 0.15 V} 340 180 0 0 0.2 0.2 {}
+T {1:1 sink, W/L=2 so it stays saturated at 0.15 V} 340 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0 L=20 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l9 lab=pd0}
 C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=vdd}
@@ -38,7 +38,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 -50 0 0 {name=R0 L=205 model=res_high_
 C {lab_pin.sym} 300 -80 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 300 -20 0 0 {name=l18 lab=nref}
 C {lab_pin.sym} 280 -50 0 0 {name=l19 lab=vss}
-T {190 kOhm: I*R sets the mirror Vds, leaving MN2 its own margin} 320 -70 0 0 0.2 0.2 {}
+T {205 kOhm: I*R sets the mirror Vds, leaving MN2 its own margin} 320 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPA L=20 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l20 lab=pda}
 C {lab_pin.sym} 620 -230 0 0 {name=l21 lab=vdd}

@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 -50 0 0 {name=R0 L=205 model=res_high_
 C {lab_pin.sym} 300 -80 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 300 -20 0 0 {name=l18 lab=nref}
 C {lab_pin.sym} 280 -50 0 0 {name=l19 lab=vss}
-T {190 kOhm sets the mirror Vds} 320 -70 0 0 0.2 0.2 {}
+T {205 kOhm sets the mirror Vds} 320 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP_LNA_A L=6 W=1.5 nf=1 mult=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 0 {name=l20 lab=pd_ib_lna_a}
 C {lab_pin.sym} 620 -230 0 0 {name=l21 lab=vdd}
@@ -133,11 +133,11 @@ C {lab_pin.sym} 2720 -20 0 0 {name=l80 lab=v_mid}
 C {lab_pin.sym} 2720 -80 0 0 {name=l81 lab=pd_v_mid}
 C {lab_pin.sym} 2680 -50 0 0 {name=l82 lab=nref}
 C {lab_pin.sym} 2720 -50 0 0 {name=l83 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 200 0 0 {name=R1 L=970 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 200 0 0 {name=R1 L=892 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 170 0 0 {name=l84 lab=v_mid}
 C {lab_pin.sym} 3000 230 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 2980 200 0 0 {name=l86 lab=vss}
-T {900 kOhm: v_mid = 0.9 V at 1 uA} 3020 180 0 0 0.2 0.2 {}
+T {890 kOhm: v_mid = 0.9 V at tt} 3020 180 0 0 0.2 0.2 {}
 C {capa.sym} 300 500 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 300 470 0 0 {name=l87 lab=nref}
 C {lab_pin.sym} 300 530 0 0 {name=l88 lab=vss}

@@ -88,7 +88,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1600 200 0 0 {name=R1 L=250 model=res_high
 C {lab_pin.sym} 1600 170 0 0 {name=l49 lab=comp}
 C {lab_pin.sym} 1600 230 0 0 {name=l50 lab=y}
 C {lab_pin.sym} 1580 200 0 0 {name=l51 lab=vss}
-T {278k, left-half-plane zero near the crossover} 1610 240 0 0 0.2 0.2 {}
+T {250k, left-half-plane zero near the crossover} 1610 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -400 0 0 {name=M7 L=2 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 2020 -370 0 0 {name=l53 lab=out}

@@ -69,7 +69,7 @@ C {lab_pin.sym} 1300 370 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1300 430 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1260 400 0 0 {name=l39 lab=x1}
 C {lab_pin.sym} 1300 400 0 0 {name=l40 lab=vss}
-T {W/L 4x M8 at 3x its current sets x1 near d1} 1220 445 0 0 0.2 0.2 {}
+T {W/L 4x M8 at 4x its current keeps x1 near d1} 1220 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l41 lab=x1}
 C {lab_pin.sym} 1600 230 0 0 {name=l42 lab=out}

@@ -3,7 +3,7 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] text.tcl]
 
 namespace eval wave {
-    namespace export read crossings
+    namespace export read crossings edge settle
 }
 
 # READ
@@ -63,4 +63,50 @@ proc wave::crossings {samples threshold} {
         set side $now
     }
     return $count
+}
+
+# EDGE
+# Time of the first crossing of level in the given direction, interpolated
+# between samples; an error if there is none.
+proc wave::edge {samples level direction} {
+    if {$direction ni {rise fall}} {
+        error "wave: direction must be rise or fall"
+    }
+    set previous {}
+    foreach {time value} $samples {
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            set up [expr {$v0 < $level && $value >= $level}]
+            set down [expr {$v0 > $level && $value <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                return [expr {$t0 + ($level - $v0) * ($time - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    error "wave: no $direction through $level"
+}
+
+# SETTLE
+# Time from which the value stays within +/-band to the end: the sample after
+# the last one outside the band, or the first sample if none is outside.
+proc wave::settle {samples band} {
+    if {$band <= 0} {
+        error "wave: band must be positive"
+    }
+    set settled [lindex $samples 0]
+    set outside 0
+    foreach {time value} $samples {
+        if {$outside} {
+            set settled $time
+            set outside 0
+        }
+        if {abs($value) > $band} {
+            set outside 1
+        }
+    }
+    if {$outside} {
+        error "wave: still outside the band at the last sample"
+    }
+    return $settled
 }

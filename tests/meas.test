@@ -69,6 +69,39 @@ test crossings-bad-threshold {a zero threshold fails} -body {
     wave::crossings {0 1 1 -1} 0
 } -returnCodes error -result {wave: threshold must be positive}
 
+
+# WAVE::EDGE AND WAVE::SETTLE
+test edge-rise-fall {a pulse from 1 to 3 s rises and falls at the half level} -body {
+    set pulse {0 0 1 0 1.2 1.8 3 1.8 3.2 0 4 0}
+    list [wave::edge $pulse 0.9 rise] [wave::edge $pulse 0.9 fall]
+} -result {1.1 3.1}
+
+test edge-none {no fall in a rising ramp fails} -body {
+    wave::edge {0 0 1 1} 0.5 fall
+} -returnCodes error -result {wave: no fall through 0.5}
+
+test settle-ring {the 4 ms ring stays within 50 mV from the sample after its last peak beyond} -body {
+    set settled [wave::settle [ring_samples] 0.05]
+    expr {$settled > 0.0075 && $settled < 0.0095}
+} -result 1
+
+test settle-sign {settling does not depend on the sign of the error} -body {
+    expr {[wave::settle [ring_samples] 0.05] == [wave::settle [negated [ring_samples]] 0.05]}
+} -result 1
+
+test settle-band {a wider band settles earlier} -body {
+    set samples {0 -0.6 1 -0.3 2 -0.1 3 -0.02 4 0.01}
+    list [wave::settle $samples 0.05] [wave::settle $samples 0.2]
+} -result {3 2}
+
+test settle-inside {a value inside the band throughout settles at the first sample} -body {
+    wave::settle {0.5 0.01 1 -0.02 2 0.0} 0.03
+} -result 0.5
+
+test settle-never {a value outside the band at the end fails} -body {
+    wave::settle {0 0.01 1 0.2} 0.03
+} -returnCodes error -result {wave: still outside the band at the last sample}
+
 # NOISE
 test noise-instance {a device's own lines are not added again} -body {
     set totals [noise::read_totals [file join $cases noise_totals.txt]]

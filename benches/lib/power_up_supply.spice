@@ -7,7 +7,10 @@
 .param t_rst=3m
 .option method=gear
 vsup vsrc 0 pwl(0 0 1m {vdd})
-vclk clk_src 0 pulse(0 {vdd} 1.5m 20n 20n 122.05u 244.140625u)
+* t_clk_stop ends the clock; a deck that sets it puts it in a low half-period.
+.param t_clk_stop=1e3
+vclk clk_run 0 pulse(0 {vdd} 1.5m 20n 20n 122.05u 244.140625u)
+bclk clk_src 0 v = time < {t_clk_stop} ? v(clk_run) : 0
 rclk clk_src clk 50 noisy=0
 cclk clk 0 0.2p
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+1u} {vdd})
