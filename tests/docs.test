@@ -81,8 +81,8 @@ test variant-split {each block with a vdd pin takes it through a source of its o
 
 test variant-masked {each block sits in a wrapper switched by a parameter of the top cell} -body {
     set text [variant masked]
-    list [regexp -line {^xtrim hold_p hold_n sens_a sens_b ib_trim vdd vss trim_gm_masked mc_mm_switch=\{mm_trim\}$} $text] \
-        [regexp -line {^\.subckt trim_gm_masked pin1 pin2 pin3 pin4 pin5 pin6 pin7 mc_mm_switch=0$} $text] \
+    list [regexp -line {^xcal out vref v_mid preset cal hold_p hold_n sens_a sens_b ib_ota ib_hold ib_trim vdd vss cal_core_masked mc_mm_switch=\{mm_cal\}$} $text] \
+        [regexp -line {^\.subckt cal_core_masked pin1 pin2 pin3 pin4 pin5 pin6 pin7 pin8 pin9 pin10 pin11 pin12 pin13 pin14 mc_mm_switch=0$} $text] \
         [regexp -line {^\.subckt heron_readout_masked .* mm_core=0 .*$} $text]
 } -result {1 1 1}
 
