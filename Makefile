@@ -77,10 +77,26 @@ flow:
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# Matched groups of every drawn core, from Magic's flat extraction of its GDS
+.PHONY: centroid
+centroid: layout
+	tclsh scripts/centroid.tcl
 
-test: tools all tcltest signoff
+# The configurations run side by side, each into its own log, printed whole
+# once all have ended.
+signoff: all
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config >build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		pid=$${entry%%:*}; name=$${entry#*:}; \
+		wait $$pid || status=1; \
+		echo "==== signoff run signoff/$$name.toml"; cat build/logs/signoff_$$name.log; \
+	done; exit $$status
+
+test: tools all tcltest centroid signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -16,6 +16,7 @@ set runs {
     drift_gmin12_fast_hot   {drift --corner fast_hot --at gmin_value=1e-12}
     headroom_slow_cold      {headroom --corner slow_cold}
     readout_tt              {readout --corner tt}
+    readout_clock_running_tt    {readout --corner tt --at t_clk_stop=1e3}
     readout_slow_cold       {readout --corner slow_cold}
     readout_fast_hot        {readout --corner fast_hot}
 }
