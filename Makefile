@@ -1,4 +1,4 @@
-CELLS := lna_core cal_core lna lna_fb subtractor sub_fb cal_ota cal_hold trim_gm array_bias bias_gen
+CELLS := lna_core lna_core_loop cal_core lna lna_fb subtractor sub_fb cal_ota cal_hold trim_gm array_bias bias_gen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -59,6 +59,9 @@ layout:
 	@rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/lna_core.log 2>&1
 	@test -s $(LAYOUT_GDS) || { tail -20 build/layout/lna_core.log; exit 1; }
+	@rm -f build/layout/lna_core_loop.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core_loop.tcl </dev/null >build/layout/lna_core_loop.log 2>&1
+	@test -s build/layout/lna_core_loop.gds || { tail -20 build/layout/lna_core_loop.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/img/lna_core_layout.png

@@ -86,8 +86,12 @@ set reach [expr {$core::gap / 2.0 + max($lna_x2, $lna_width)}]
 set core::offset [list -$reach 0.0]
 set core::fb_dy [expr {min($lna_y1, 0.0) - $core::drop - $lna_fb::top}]
 
+# The loop variant cuts each out wire between the follower and the string,
+# so that a loop probe can sit in the cut; it is a cell of its own.
+set core::cell [expr {[info exists loop_break] ? "lna_core_loop" : "lna_core"}]
+
 # PLACEMENT
-load lna_core
+load $core::cell
 core::place lna lna_a {} -$reach 0
 core::place lna lna_b h $reach 0
 core::place lna_fb lna_fb {} 0 $core::fb_dy
@@ -106,10 +110,17 @@ foreach {side sign} {a -1 b 1} {
         shapes::rect $pin_layer $x_edge $y1 $x_turn $y2
         core::stack $x_turn $y $pin_layer $layer
         core::wire $layer $x_turn $y $x_down $y $width
-        core::wire $layer $x_down $y $x_down $fy2 $width
+        set left [expr {$x_down - $width / 2.0}]
+        set right [expr {$x_down + $width / 2.0}]
+        if {$pin eq "out" && [info exists loop_break]} {
+            core::wire $layer $x_down $y $x_down [expr {$y - 2.0}] $width
+            core::wire $layer $x_down [expr {$y - 4.0 - $width}] $x_down $fy2 $width
+            set ret_$side [list $layer $left [expr {$y - 6.0}] $right [expr {$y - 5.0}]]
+        } else {
+            core::wire $layer $x_down $y $x_down $fy2 $width
+        }
         if {$pin eq "out"} {
-            set out_$side [list $layer [expr {$x_down - $width / 2.0}] [expr {$y - 2.0}] \
-                [expr {$x_down + $width / 2.0}] [expr {$y - 1.0}]]
+            set out_$side [list $layer $left [expr {$y - 2.0}] $right [expr {$y - 1.0}]]
         }
     }
 }
@@ -138,13 +149,17 @@ foreach {name port} [list \
         vdd $vdd vss $vss] {
     core::label_port $name {*}$port
 }
+if {[info exists loop_break]} {
+    core::label_port ret_a {*}$ret_a
+    core::label_port ret_b {*}$ret_b
+}
 
 # OUTPUT
 file mkdir build/layout
 cd build/layout
-foreach cell {lna lna_fb lna_core} {
+foreach cell [list lna lna_fb $core::cell] {
     load $cell
     save $cell
 }
-gds write lna_core
+gds write $core::cell
 quit -noprompt

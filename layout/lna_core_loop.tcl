@@ -1,0 +1,2 @@
+set loop_break 1
+source layout/lna_core.tcl

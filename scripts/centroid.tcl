@@ -1,0 +1,121 @@
+source [file join [file dirname [file normalize [info script]]] .. meas centroid.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/centroid.tcl ?-root DIR? ?-work DIR? ?CORE ...?"
+    exit 2
+}
+
+# ARGUMENTS
+# The cores default to the drawn ones, the work folder to ROOT/build/centroid.
+set root [pwd]
+set work ""
+set cores {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        -root - -work {
+            if {$index + 1 >= [llength $argv]} {
+                usage
+            }
+            set [string range $word 1 end] [file normalize [lindex $argv [incr index]]]
+        }
+        default {
+            if {[string index $word 0] eq "-"} {
+                usage
+            }
+            lappend cores $word
+        }
+    }
+}
+if {$work eq ""} {
+    set work [file join $root build centroid]
+}
+if {![llength $cores]} {
+    set cores $centroid::drawn
+}
+
+# MAGIC RUN
+# Magic carries on past a script error and exits 0, so the run writes a marker
+# after the extraction and the .ext must come back.
+proc extract {core gds folder} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file readable $rc]} {
+        error "cannot read $rc"
+    }
+    file mkdir $folder
+    set ext [file join $folder ${core}_flat.ext]
+    set log [file join $folder magic.log]
+    file delete -force $ext $log
+    set script [file join $folder extract.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @FOLDER@ [list $folder] @GDS@ [list $gds] @CORE@ [list $core]] {
+        cd @FOLDER@
+        gds read @GDS@
+        if {"@CORE@" ni [cellname list allcells]} {
+            puts "CENTROID NO CELL"
+            quit -noprompt
+        }
+        load @CORE@
+        flatten @CORE@_flat
+        load @CORE@_flat
+        extract no all
+        extract all
+        puts "CENTROID EXTRACTED"
+        quit -noprompt
+    }]
+    close $channel
+
+    set status [catch {exec timeout 600 magic -dnull -noconsole -rcfile $rc $script \
+        < /dev/null > $log 2>@1} message]
+    set output [text::slurp $log centroid]
+    if {[string match "*CENTROID NO CELL*" $output]} {
+        error "$gds holds no cell $core"
+    }
+    if {$status || ![string match "*CENTROID EXTRACTED*" $output] || ![file exists $ext]} {
+        set tail [join [lrange [split [string trim $output] \n] end-9 end] \n]
+        error "Magic did not extract $core (see $log)\n$tail"
+    }
+    return $ext
+}
+
+# CHECK EACH CORE
+set failures {}
+set measured 0
+foreach core $cores {
+    if {![dict exists $centroid::cores $core]} {
+        puts "$core: FAILED, no such core in meas/centroid.tcl"
+        lappend failures $core
+        continue
+    }
+    set entry [dict get $centroid::cores $core]
+    set gds [file join $root [dict get $entry layout]]
+    if {![file exists $gds]} {
+        puts "$core: FAILED, no layout [dict get $entry layout]"
+        lappend failures $core
+        continue
+    }
+    if {[catch {
+        set ext [extract $core $gds [file join $work $core]]
+        centroid::check_file $core [dict get $entry groups] $ext
+    } results]} {
+        puts "$core: FAILED, $results"
+        lappend failures $core
+        continue
+    }
+    foreach result $results {
+        puts [lindex $result 2]
+        incr measured
+        if {[lindex $result 1] ne "met"} {
+            lappend failures "$core [lindex $result 0]"
+        }
+    }
+}
+
+if {[llength $failures]} {
+    puts "centroid: FAIL ([join $failures {, }])"
+    exit 1
+}
+puts "centroid: PASS, $measured groups in [join $cores {, }]"

@@ -1,0 +1,232 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set project [file dirname $here]
+source [file join $project meas centroid.tcl]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# Lines of a check, or the error it raised
+proc lines {groups name} {
+    set out {}
+    foreach result [centroid::check_file test $groups [case $name]] {
+        lappend out [lindex $result 2]
+    }
+    return $out
+}
+
+proc figure {groups name group key} {
+    foreach result [centroid::check_file test $groups [case $name]] {
+        if {[lindex $result 0] eq $group} {
+            return [format %.3f [dict get [lindex $result 3] $key]]
+        }
+    }
+    error "no group $group"
+}
+
+proc verdicts {groups name} {
+    set out {}
+    foreach result [centroid::check_file test $groups [case $name]] {
+        lappend out [lindex $result 0] [lindex $result 1]
+    }
+    return $out
+}
+
+set pair {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate in_n}}}}
+set pair_swapped {pair {select {model *pfet_01v8_lvt} members {{gate in_n} {gate in_p}}}}
+set string_groups {
+    r1a_r1b {select {model *res_high_po_0p69} members {{chain out_a} {chain out_b}}}
+    r1_r2   {select {model *res_high_po_0p69} members {{chain {out_a out_b}} {chain fb_a chain fb_b}}}
+}
+
+# COMMON CENTROID
+# Two columns at 23 um and rows at 31 um, so a mix-up of the axes or their
+# pitches gives 0.37 or 0.68 pitch, not 0.5.
+test common {A B B A beside B A A B shares one centroid, dummies left out} -body {
+    lines $pair centroid_common.ext
+} -result {{test pair: 0.000 pitch (x +0.000 of 23.000 um, y +0.000 of 31.000 um, units 4/4) met}}
+
+test slip-x {one row swapped moves the second member half a column to the left} -body {
+    list [figure $pair centroid_slip_x.ext pair x] [figure $pair centroid_slip_x.ext pair y] \
+        [figure $pair centroid_slip_x.ext pair offset]
+} -result {-0.500 0.000 0.500}
+
+test slip-x-swapped {members in the other order flip the sign only} -body {
+    list [figure $pair_swapped centroid_slip_x.ext pair x] [figure $pair_swapped centroid_slip_x.ext pair offset]
+} -result {0.500 0.500}
+
+test slip-y {one column read A B A B moves the second member half a row up} -body {
+    list [figure $pair centroid_slip_y.ext pair x] [figure $pair centroid_slip_y.ext pair y] \
+        [figure $pair centroid_slip_y.ext pair offset]
+} -result {0.000 0.500 0.500}
+
+test slip-y-swapped {members in the other order flip the sign only} -body {
+    list [figure $pair_swapped centroid_slip_y.ext pair y] [figure $pair_swapped centroid_slip_y.ext pair offset]
+} -result {-0.500 0.500}
+
+test slip-fails {half a pitch fails the group with its figure} -body {
+    lines $pair centroid_slip_x.ext
+} -result {{test pair: 0.500 pitch (x -0.500 of 23.000 um, y +0.000 of 31.000 um, units 4/4) FAILED, over 0.1 pitch}}
+
+test pitch-snap {coordinates within 50 nm are one column} -body {
+    list [centroid::pitch {0.0 23.005 0.005 23.0 46.0}] [centroid::pitch {4.2 4.2}]
+} -result {23.0 0.0}
+
+# RESISTOR CHAINS
+# R2 (L0, R0) in the middle, R1a from out_a through L1 and R2 to fb_a, R1b the
+# mirror image, dummies at both ends; fb_a and fb_b are flattened labels.
+test chain-r1a-r1b {mirror-image chains one slot off each side are one pitch apart} -body {
+    list [figure $string_groups centroid_string.ext r1a_r1b x] [figure $string_groups centroid_string.ext r1a_r1b offset]
+} -result {-1.000 1.000}
+
+test chain-r1-r2 {R1 and R2 share their centroid} -body {
+    list [figure $string_groups centroid_string.ext r1_r2 offset] \
+        [dict get [lindex [centroid::check_file test $string_groups [case centroid_string.ext]] 1 3] units]
+} -result {0.000 {4 2}}
+
+test verdicts-each-group {a failed group does not hide a met one, in either order} -body {
+    set reversed [dict create r1_r2 [dict get $string_groups r1_r2] r1a_r1b [dict get $string_groups r1a_r1b]]
+    list [verdicts $string_groups centroid_string.ext] [verdicts $reversed centroid_string.ext]
+} -result {{r1a_r1b failed r1_r2 met} {r1_r2 met r1a_r1b failed}}
+
+test chain-split {the string splits into three chains, which is not a pair} -body {
+    lines {chains {select {model *res_high_po_0p69} split chain}} centroid_string.ext
+} -result {{test chains: FAILED, found 3 members, not 2}}
+
+# TABLE OF CAL_CORE
+# Capacitors A B B A B A A B, the trim pair A B B A, and the two T-switches
+# as mirror twins about x = 0.
+test cal-core-table {the cal_core groups find their members by net name} -body {
+    set groups [dict get $centroid::cores cal_core groups]
+    set out {}
+    foreach result [centroid::check test $groups [text::slurp [case centroid_cal_rows.ext] test]] {
+        lappend out [lindex $result 0] [lindex $result 1] [format %.3f [dict get [lindex $result 3] x]] \
+            [dict get [lindex $result 3] units]
+    }
+    set out
+} -result {hold_caps met 0.000 {4 4} switches failed 1.000 {2 2} trim_pair met 0.000 {2 2}}
+
+# FAILURES
+test missing-net {a net that is not in the extraction fails its group} -body {
+    lines {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate in_x}}}} centroid_common.ext
+} -result {{test pair: FAILED, no net in_x in the extraction}}
+
+test empty-member {a member without devices fails its group} -body {
+    lines {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate out_p}}}} centroid_common.ext
+} -match glob -result {{test pair: FAILED, no device matches member*}}
+
+test missing-file {a missing extraction fails} -body {
+    centroid::check_file test $pair [case centroid_no_such_file.ext]
+} -returnCodes error -match glob -result {centroid: cannot read*}
+
+test garbled {a word in place of a position fails} -body {
+    centroid::check_file test $pair [case centroid_garbled.ext]
+} -returnCodes error -match glob -result {*line 19 has a device position that is not a number*}
+
+test cut {a device line cut short fails} -body {
+    centroid::check_file test $pair [case centroid_cut.ext]
+} -returnCodes error -match glob -result {*has a device whose terminals cannot be read*}
+
+test no-devices {an extraction without devices fails} -body {
+    centroid::check_file test $pair [case centroid_no_devices.ext]
+} -returnCodes error -match glob -result {*has no devices}
+
+test not-flat {a subcell use fails, since its devices would be left out} -body {
+    centroid::check test $pair "scale 1000 1 500000\nuse lna lna_a 1 0 0 0 1 0\n"
+} -returnCodes error -match glob -result {*is not flat*}
+
+# DRAWN CORE AND ITS PLANTED FAULT
+# Both copies are drawn and extracted under a scratch folder, never in build/.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] centroid_test_[pid]]
+
+proc run_in {folder args} {
+    set old [pwd]
+    cd $folder
+    try {
+        set status [catch {exec {*}$args 2>@1} output options]
+    } finally {
+        cd $old
+    }
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status $output]
+}
+
+proc draw {name patch} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    file copy [file join $::project layout] $folder
+    if {$patch ne ""} {
+        lassign [run_in $folder patch -p1 -s -i $patch] status output
+        if {$status} {
+            error "patch failed: $output"
+        }
+    }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    run_in $folder timeout 600 magic -dnull -noconsole -rcfile $rc layout/lna_core.tcl < /dev/null
+    if {![file exists [file join $folder build layout lna_core.gds]]} {
+        error "$name: layout/lna_core.tcl wrote no GDS"
+    }
+    return [run_in $folder tclsh [file join $::project scripts centroid.tcl] \
+        -root $folder -work [file join $folder work] lna_core]
+}
+
+proc group_line {output group} {
+    foreach line [split $output \n] {
+        if {[string match "lna_core $group: *" $line]} {
+            return $line
+        }
+    }
+    return "no line for $group"
+}
+
+file mkdir $scratch
+set clean [draw clean ""]
+set slipped [draw slipped [file join $here faults lna_pattern_slip.patch]]
+
+test fault-slip-caught {the pattern slip fails both pairs by half a column} -body {
+    list [lindex $slipped 0] [group_line [lindex $slipped 1] pair_a] [group_line [lindex $slipped 1] pair_b]
+} -result {1 {lna_core pair_a: 0.500 pitch (x -0.500 of 23.000 um, y +0.000 of 31.000 um, units 4/4) FAILED, over 0.1 pitch} {lna_core pair_b: 0.500 pitch (x +0.500 of 23.000 um, y +0.000 of 31.000 um, units 4/4) FAILED, over 0.1 pitch}}
+
+test fault-slip-mirror {the mirror loads share the list and slip with it} -body {
+    list [string match *FAILED* [group_line [lindex $slipped 1] mirror_a]] \
+        [string match *FAILED* [group_line [lindex $slipped 1] mirror_b]]
+} -result {1 1}
+
+test fault-clean-groups {without the patch the pairs and mirrors are met at zero} -body {
+    lmap group {pair_a pair_b mirror_a mirror_b} {
+        string match "lna_core $group: 0.000 pitch (x +0.000 * y +0.000 *) met" [group_line [lindex $clean 1] $group]
+    }
+} -result {1 1 1 1}
+
+test fault-clean-passes {without the patch the whole core passes} -body {
+    list [lindex $clean 0] [lindex [split [string trim [lindex $clean 1]] \n] end]
+} -result {0 {centroid: PASS, 8 groups in lna_core}}
+
+test missing-layout {a listed core without its layout fails} -body {
+    set empty [file join $scratch empty]
+    file mkdir $empty
+    run_in $empty tclsh [file join $project scripts centroid.tcl] -root $empty -work [file join $empty work] lna_core
+} -result {1 {lna_core: FAILED, no layout build/layout/lna_core.gds
+centroid: FAIL (lna_core)}}
+
+test garbled-layout {a GDS that Magic cannot read fails} -body {
+    set bad [file join $scratch bad]
+    file mkdir [file join $bad build layout]
+    set channel [open [file join $bad build layout lna_core.gds] w]
+    puts $channel "not a stream file"
+    close $channel
+    lassign [run_in $bad tclsh [file join $project scripts centroid.tcl] -root $bad -work [file join $bad work] lna_core] \
+        status output
+    list $status [string match "lna_core: FAILED, *" $output] [lindex [split [string trim $output] \n] end]
+} -result {1 1 {centroid: FAIL (lna_core)}}
+
+file delete -force $scratch
+cleanupTests
