@@ -115,6 +115,28 @@ proc modelfit::leak_line {diff_1 leak_1 diff_2 leak_2} {
     return [list [expr {$leak_1 - $slope * $diff_1}] $slope]
 }
 
+# The model's i_leak and g_leak, signed as the current into hold_p less that
+# into hold_n, from two held points. Each point is the hold difference and the
+# currents that the holding sources feed into hold_p and hold_n. A source feeds
+# in what the node's devices draw out, so its current enters with a minus
+# sign. mismatch is drawn out of hold_p on top, as in the drift bench.
+proc modelfit::hold_leakage {point_1 point_2 mismatch} {
+    set lines {}
+    foreach point [list $point_1 $point_2] {
+        if {[llength $point] != 3} {
+            error "modelfit: a leakage point is a hold difference and two source currents, got '$point'"
+        }
+        lassign $point diff fed_p fed_n
+        foreach value [list $diff $fed_p $fed_n] {
+            if {![string is double -strict $value]} {
+                error "modelfit: leakage value '$value' is not a number"
+            }
+        }
+        lappend lines $diff [expr {-($fed_p - $fed_n) - $mismatch}]
+    }
+    return [leak_line {*}$lines]
+}
+
 # MODEL CARD
 # One .model line, in the order given.
 proc modelfit::card {name type parameters} {

@@ -13,6 +13,8 @@ namespace eval record {
     variable still 1e-3       ;# pixel rise below which no input is present, K
     variable latency 1e-3     ;# quiet passes two flops before the logic sees it, s
     variable grace 1e-3       ;# ready may lag the overdue count by this, s
+    variable repeat_window 0.5  ;# quiet low this long after a recalibration's hold edge repeats it, s
+    variable repeat_delay 2e-3  ;# the repeat starts this soon after quiet returns, s
 }
 
 # READ
@@ -159,7 +161,8 @@ proc record::held_error {rows holds} {
 
 # CHECK
 # Returns the failed checks of a record at an interval code (0 to 7), each a
-# line of text, the count of recalibrations and the held error.
+# line of text, the count of recalibrations, the held error, the rail
+# stretches with ready low and the count of repeats that were due.
 proc record::check {rows interval rail_low rail_high} {
     variable band
     variable logic
@@ -175,7 +178,7 @@ proc record::check {rows interval rail_low rail_high} {
 
     set holds [edges $rows cal fall]
     if {[llength $holds] == 0} {
-        return [list [list "no hold edge: cal never falls"] 0 {} {}]
+        return [list [list "no hold edge: cal never falls"] 0 {} {} 0]
     }
     set first_hold [lindex $holds 0]
     set failures {}
@@ -252,7 +255,66 @@ proc record::check {rows interval rail_low rail_high} {
             }
         }
     }
-    return [list $failures [llength $starts] $held $blind]
+
+    # REPEATS
+    set repeats [repeats $rows $times $holds $starts]
+    lappend failures {*}[lindex $repeats 1]
+    return [list $failures [llength $starts] $held $blind [lindex $repeats 0]]
+}
+
+# REPEATS
+# A recalibration during whose window quiet is low must start again within
+# repeat_delay of quiet's next rise. heron_seq takes three clock cycles
+# (0.73 ms), while its next retry comes 0.25 s later. The window is trimmed by
+# the latency at both ends, so that quiet falling at its very edge is not
+# judged. Returns the number of repeats that were due and the failures.
+proc record::repeats {rows times holds starts} {
+    variable logic
+    variable latency
+    variable repeat_window
+    variable repeat_delay
+    set quiet_rises [edges $rows quiet rise]
+    set end [lindex $times end]
+
+    set due 0
+    set failures {}
+    foreach hold [lrange $holds 1 end] {
+        set low {}
+        set from [expr {$hold + $latency}]
+        set to [expr {$hold + $repeat_window - $latency}]
+        for {set index [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]} \
+                {$index < [llength $rows] && [lindex $times $index] <= $to} {incr index} {
+            if {[lindex $times $index] >= $from && [lindex $rows $index 6] < $logic} {
+                set low [lindex $times $index]
+                break
+            }
+        }
+        if {$low eq ""} {
+            continue
+        }
+        set back {}
+        foreach rise $quiet_rises {
+            if {$rise > $low} {
+                set back $rise
+                break
+            }
+        }
+        if {$back eq "" || $back + $repeat_delay > $end} {
+            continue
+        }
+        incr due
+        set repeated 0
+        foreach start $starts {
+            if {$start > $back && $start <= $back + $repeat_delay} {
+                set repeated 1
+            }
+        }
+        if {!$repeated} {
+            lappend failures [format "recalibration with hold edge at %.4f s not repeated within %.1f ms of quiet returning at %.4f s" \
+                $hold [expr {$repeat_delay * 1000}] $back]
+        }
+    }
+    return [list $due $failures]
 }
 
 proc record::main {argv} {
@@ -272,7 +334,7 @@ proc record::main {argv} {
     }
     if {[catch {
         set rows [read $path]
-        lassign [check $rows $interval {*}$rails] failures starts held blind
+        lassign [check $rows $interval {*}$rails] failures starts held blind repeats
     } message]} {
         puts stderr $message
         exit 1
@@ -284,6 +346,7 @@ proc record::main {argv} {
         puts "seen: $stretch"
     }
     puts "record_recalibrations = $starts"
+    puts "record_repeats = $repeats"
     if {$held ne ""} {
         puts [format "record_held_error_mv = %.2f" [expr {$held * 1000}]]
     }

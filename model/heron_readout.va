@@ -11,13 +11,13 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
     electrical noise_in;  // input-referred noise voltage
 
     // Defaults are the typical corner's block parameters from the model bench
-    // (signoff sim at tt, commit dbf83ec). The model bench writes those of its
-    // own corner in their place.
+    // (signoff sim at tt on commit fdd7a26 with the leakage sign corrected).
+    // The model bench writes those of its own corner in their place.
 
     // ARRAY BIAS AND TRIM
     parameter real i_bias = 1.0004e-6 from [0:inf);
-    parameter real i_ped = 128.5e-9 from (0:inf);
-    parameter real g_t = 371.3e-9 from [0:inf);
+    parameter real i_ped = 127.8e-9 from (0:inf);
+    parameter real g_t = 369.7e-9 from [0:inf);
 
     // SIGNAL CHAIN
     parameter real a1 = 49.88 from (0:inf);
@@ -36,9 +36,9 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
     parameter real i_cal_max = 5e-9 from (0:inf);
     parameter real i_cal_up = 0.940e-9 from [0:inf);    // limit raising vd, 0 for i_cal_max
     parameter real i_cal_down = 0.473e-9 from [0:inf);  // limit lowering vd, 0 for i_cal_max
-    parameter real g_preset = 8.13e-6 from [0:inf);
-    parameter real i_leak = -50.0e-15;
-    parameter real g_leak = 2.24e-15;
+    parameter real g_preset = 8.42e-6 from [0:inf);
+    parameter real i_leak = -49.8e-15;
+    parameter real g_leak = -3.13e-15;
     parameter real hold_max = 0.9 from (0:inf);
     (* type="instance" *) parameter integer tie = 0 from [0:1];  // held state for .op, .ac, .noise
 
@@ -136,8 +136,10 @@ module heron_readout(vdd, vss, iref, vref, sens_a, sens_b, out, preset, cal);
         // HOLD PAIR
         // i_cal is positive when out is above vref, and calibration must
         // then pull vd down, so it enters with a minus sign. Its slew limit
-        // may differ between the two directions. Leakage is positive when it
-        // raises vd. Beyond hold_max the hold nodes meet their rails.
+        // may differ between the two directions. i_leak and g_leak are the
+        // current into hold_p less that into hold_n, the opposite of what
+        // the sources that hold the nodes in the model bench feed in. Beyond
+        // hold_max the hold nodes meet their rails.
         if (V(out, vref) > 0)
             i_limit = (i_cal_down > 0) ? i_cal_down : i_cal_max;
         else

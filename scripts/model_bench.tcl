@@ -1,6 +1,6 @@
 # Model bench: block parameters on transistors at the corner, then the Verilog-A model against the readout
 source [file join [file dirname [info script]] .. meas model_fit.tcl]
-source [file join [file dirname [info script]] model_deck.tcl]
+source [file join [file dirname [info script]] model_records.tcl]
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -47,7 +47,7 @@ set lna [run_deck benches/model/lna_block.sp {lna_gain lna_pole lna_out_diff}]
 set sub [run_deck benches/model/sub_block.sp {sub_gain sub_pole sub_out_offset sub_swing_low sub_swing_high}]
 set trim [run_deck benches/model/trim_block.sp {trim_steer_min trim_steer_max trim_steer_0 trim_g array_b_current array_gm}]
 set cal [run_deck benches/model/cal_block.sp {cal_charge_min cal_charge_max cal_g_into_hold preset_g hold_c}]
-set readout [run_deck benches/model/readout_block.sp {readout_gain_2hz readout_supply
+set readout [run_deck benches/model/readout_block.sp {readout_gain_2hz readout_bw_khz readout_supply
     leak_hold_diff_2 leak_p_2 leak_n_2 leak_hold_diff_-2 leak_p_-2 leak_n_-2}]
 
 # PARAMETERS
@@ -72,9 +72,9 @@ if {$g_cal <= 0} {
 
 # The drift bench adds a stated 50 fA leaking out of hold_p.
 set leak_mismatch 50e-15
-lassign [modelfit::leak_line \
-    ${leak_hold_diff_2} [expr {${leak_p_2} - ${leak_n_2} - $leak_mismatch}] \
-    ${leak_hold_diff_-2} [expr {${leak_p_-2} - ${leak_n_-2} - $leak_mismatch}]] i_leak g_leak
+lassign [modelfit::hold_leakage \
+    [list ${leak_hold_diff_2} ${leak_p_2} ${leak_n_2}] \
+    [list ${leak_hold_diff_-2} ${leak_p_-2} ${leak_n_-2}] $leak_mismatch] i_leak g_leak
 
 set density [modelfit::input_density [file join $rundir readout_block noise_density.txt] $readout_gain_2hz]
 lassign [modelfit::noise_fit $density] en_white en_flicker
@@ -96,7 +96,7 @@ foreach {key value} $parameters {
 
 # MODEL RUNS
 set card [dict create params [file join $rundir model_params.spice]]
-set held [run_deck benches/model/held.sp {model_gain_2hz_db model_noise_uv} $card]
+set held [run_deck benches/model/held.sp {model_gain_2hz_db model_bw_khz model_noise_uv} $card]
 set calibration [run_deck benches/model/calibrate.sp {model_cal_error_mv model_drift_mv} $card]
 
 set readout_db [expr {20 * log10($readout_gain_2hz)}]
@@ -106,6 +106,15 @@ put gain_db $model_db
 put error_db [expr {abs($model_db - $readout_db)}]
 put model_noise_uv [dict get $held model_noise_uv]
 
+# BANDWIDTH
+# The gain at 2 Hz tests only a1 times a2, so the -3 dB frequency of the
+# model's held state is set against that of the transistor readout.
+set model_bw [dict get $held model_bw_khz]
+put bw_khz $readout_bw_khz
+put model_bw_khz $model_bw
+set bw_error [expr {100 * abs($model_bw / $readout_bw_khz - 1)}]
+put bw_error_pct $bw_error
+
 # every calibration and drift figure of the model log
 set text [text::slurp [file join $rundir calibrate run.log] "model bench"]
 foreach line [split $text \n] {
@@ -113,3 +122,50 @@ foreach line [split $text \n] {
         puts "$name = $value"
     }
 }
+
+# MODEL RECORD
+# heron_seq in d_cosim drives the model on this corner's parameters while a
+# hand enters as a recalibration starts, so the recalibration must be
+# repeated once quiet returns.
+set folder [file join $rundir record]
+file mkdir $folder
+set interval [model_records::prepare hand_at_recal $folder]
+run_deck benches/model/record.sp {} [dict merge $card [dict create settings [list interval=$interval]]]
+if {[catch {
+    set rows [record::read [file join $folder record_wave.txt]]
+    set rails [model_records::rails [file join $rundir model_params.spice]]
+    lassign [record::check $rows $interval {*}$rails] failures starts held_error blind repeats
+    set record_cpu [runlog::cpu_seconds [file join $folder run.log]]
+} message]} {
+    puts stderr "model bench: the model record cannot be read: $message"
+    exit 1
+}
+foreach failure $failures {
+    puts "record failed: $failure"
+}
+foreach stretch $blind {
+    puts "record seen: $stretch"
+}
+puts "record_failures = [llength $failures]"
+puts "record_recalibrations = $starts"
+puts "record_repeats = $repeats"
+if {$held_error ne ""} {
+    put record_held_error_mv [expr {1000 * $held_error}]
+}
+put record_cpu_s $record_cpu %.1f
+
+# VERDICT
+# The bench fails, as a failed simulation does, when the record fails a check
+# or holds no repeat. bw_error_pct is left to a spec row, because an exit
+# here would void the gain rows that a schematic fault in the LNA must fail.
+set problems {}
+if {[llength $failures] > 0} {
+    lappend problems "the model record failed [llength $failures] checks"
+}
+if {$repeats < 1} {
+    lappend problems "the model record holds no repeated recalibration"
+}
+foreach problem $problems {
+    puts stderr "model bench: $problem"
+}
+exit [expr {[llength $problems] > 0}]

@@ -1,22 +1,24 @@
 # Long records of the model with heron_seq, too long for CI. Each record's
 # output, failures too, is kept in OUTDIR/model_record_NAME.txt with the
-# command and commit, and --plot draws the interval 7 record.
+# command and commit, and --plot draws the interval 7 record. The model bench
+# sources this file for the stimulus of the record that it runs itself.
 # usage: tclsh scripts/model_records.tcl OUTDIR ?--params FILE? ?--corner NAME? ?--work DIR? ?--plot PNG? ?NAME ...?
 source [file join [file dirname [info script]] model_deck.tcl]
 source [file join [file dirname [info script]] .. meas runlog.tcl]
 source [file join [file dirname [info script]] .. meas record.tcl]
 
-set corner fast_hot
-set clock_period 244.140625e-6
-set chop_level 0.06    ;# settled pixel rise, 60 uV at the array
-set hand_level 0.06
+namespace eval model_records {
+    variable clock_period 244.140625e-6
+    variable chop_level 0.06    ;# settled pixel rise, 60 uV at the array
+    variable hand_level 0.06
+}
 
 # STIMULUS
 # Pixel power is a PWL in kelvin of settled rise. A hand pulse ramps in, stays
 # for 0.3 s less the ramp and ramps out. quiet falls as the pixel sees a
 # change, chop or hand, and returns 0.4 s after it ends, once the 88 ms pole
 # has let the pixel cool.
-proc pwl {name plus minus points} {
+proc model_records::pwl {name plus minus points} {
     set text "$name $plus $minus pwl("
     set count 0
     set previous -1
@@ -36,8 +38,9 @@ proc pwl {name plus minus points} {
     return "$text)"
 }
 
-proc stimulus {chops hands t_stop} {
-    global chop_level hand_level
+proc model_records::stimulus {chops hands t_stop} {
+    variable chop_level
+    variable hand_level
     set power {0 0}
     set quiet_low {}
     foreach {start stop} $chops {
@@ -80,86 +83,50 @@ proc stimulus {chops hands t_stop} {
 # a hold edge and lasts 48. The power-up hold edge is clock edge 294, counted
 # from the first at 1.5 ms: edge 7 is the first after reset release at 3 ms,
 # PRESET ends 31 edges later and CAL 256 after that.
-proc recalibration_start {number} {
-    global clock_period
+proc model_records::recalibration_start {number} {
+    variable clock_period
     return [expr {1.5e-3 + (294 + 2048 + ($number - 1) * 2096) * $clock_period}]
 }
 
 # RECORDS
 # name, interval code, chop spans, hand pulses (start, sign, ramp), length in s
 # A hand walking into view ramps in over 0.1 s. The hand that enters as a
-# recalibration starts is a step, the case in which CAL stores the most.
-set minute_chops {0.5 1.5 2.5 3.5 4.5 5.5}
-set minute_hands {}
-foreach {start sign} {9.0 1 13.3 1 18.2 -1 24.6 1 31.0 1 32.2 1 40.4 -1 47.0 1 52.7 1 57.1 1} {
-    lappend minute_hands $start $sign 0.1
+# recalibration starts is a step, the case in which CAL stores the most, and
+# its quiet-low span covers the recalibration's window, so it is repeated.
+proc model_records::records {} {
+    set minute_chops {0.5 1.5 2.5 3.5 4.5 5.5}
+    set minute_hands {}
+    foreach {start sign} {9.0 1 13.3 1 18.2 -1 24.6 1 31.0 1 32.2 1 40.4 -1 47.0 1 52.7 1 57.1 1} {
+        lappend minute_hands $start $sign 0.1
+    }
+    # Hands wave every 0.8 s from 2 s to 21.6 s, so quiet stays low from 2 s to 22 s.
+    set motion_hands {}
+    for {set pulse 0} {$pulse <= 24} {incr pulse} {
+        lappend motion_hands [expr {2.0 + 0.8 * $pulse}] [expr {$pulse < 12 ? 1 : -1}] 0.1
+    }
+    return [list \
+        interval7 7 $minute_chops $minute_hands 60 \
+        interval1 1 $minute_chops $minute_hands 60 \
+        hand_at_recal 1 {} [list [recalibration_start 2] 1 1e-4] 2.5 \
+        motion_20s 7 {} $motion_hands 26]
 }
-# Hands wave every 0.8 s from 2 s to 21.6 s, so quiet stays low from 2 s to 22 s.
-set motion_hands {}
-for {set pulse 0} {$pulse <= 24} {incr pulse} {
-    lappend motion_hands [expr {2.0 + 0.8 * $pulse}] [expr {$pulse < 12 ? 1 : -1}] 0.1
-}
-set hand_entry [recalibration_start 2]
 
-set records [list \
-    interval7 7 $minute_chops $minute_hands 60 \
-    interval1 1 $minute_chops $minute_hands 60 \
-    hand_at_recal 1 {} [list $hand_entry 1 1e-4] 2.5 \
-    motion_20s 7 {} $motion_hands 26]
-
-# ARGUMENTS
-set outdir [lindex $argv 0]
-if {$outdir eq ""} {
-    puts stderr "usage: model_records.tcl OUTDIR ?--params FILE? ?--corner NAME? ?--work DIR? ?--plot PNG? ?NAME ...?"
-    exit 2
-}
-set params {}
-set work build/runs
-set plot {}
-set wanted {}
-set rest [lrange $argv 1 end]
-while {[llength $rest]} {
-    set rest [lassign $rest word]
-    if {$word eq "--params"} {
-        set rest [lassign $rest params]
-        if {$params eq "" || ![file readable $params]} {
-            puts stderr "model_records: cannot read parameters '$params'"
-            exit 2
+# Writes record_stimulus.spice of a record into its run folder and returns
+# the record's interval code.
+proc model_records::prepare {name rundir} {
+    foreach {record interval chops hands t_stop} [records] {
+        if {$record eq $name} {
+            set channel [open [file join $rundir record_stimulus.spice] w]
+            puts $channel [stimulus $chops $hands $t_stop]
+            close $channel
+            return $interval
         }
-        set params [file normalize $params]
-    } elseif {$word eq "--work"} {
-        set rest [lassign $rest work]
-    } elseif {$word eq "--corner"} {
-        set rest [lassign $rest corner]
-    } elseif {$word eq "--plot"} {
-        set rest [lassign $rest plot]
-    } else {
-        lappend wanted $word
     }
-}
-set names [lmap {name interval chops hands t_stop} $records {set name}]
-foreach name $wanted {
-    if {$name ni $names} {
-        puts stderr "model_records: no record named '$name' (records: $names)"
-        exit 2
-    }
-}
-file mkdir $outdir
-
-if {[catch {exec git rev-parse --short HEAD} commit]} {
-    set commit "uncommitted"
-}
-if {![catch {exec git status --porcelain -- model benches rtl meas scripts} dirty] && $dirty ne ""} {
-    append commit " with uncommitted changes"
-}
-if {$params eq ""} {
-    set parameters "the model's defaults, the typical corner's parameters; arrays and kit at $corner"
-} else {
-    set parameters "$params; arrays and kit at $corner"
+    error "model_records: no record named '$name'"
 }
 
 # The rails are taken 50 mV inside the model's clip levels.
-proc rails {params} {
+proc model_records::rails {params} {
     set low 0.1
     set high 1.7
     if {$params ne ""} {
@@ -170,88 +137,146 @@ proc rails {params} {
     return [list [format %.3f [expr {$low + 0.05}]] [format %.3f [expr {$high - 0.05}]]]
 }
 
-set failed 0
-foreach {name interval chops hands t_stop} $records {
-    if {[llength $wanted] && $name ni $wanted} {
-        continue
-    }
-    set rundir [file join $work model_record_$name]
-    file delete -force $rundir
-    file mkdir $rundir
-    set channel [open [file join $rundir record_stimulus.spice] w]
-    puts $channel [stimulus $chops $hands $t_stop]
-    close $channel
+# MAIN
+proc model_records::main {argv} {
+    set corner fast_hot
+    set hand_entry [recalibration_start 2]
 
-    set deck_command [list tclsh scripts/model_deck.tcl benches/model/record.sp $rundir \
-        --corner $corner --set interval=$interval]
-    if {$params ne ""} {
-        lappend deck_command --params $params
+    set outdir [lindex $argv 0]
+    if {$outdir eq ""} {
+        puts stderr "usage: model_records.tcl OUTDIR ?--params FILE? ?--corner NAME? ?--work DIR? ?--plot PNG? ?NAME ...?"
+        return 2
     }
-    set wave [file join $rundir record_wave.txt]
-    set check_command [list tclsh meas/record.tcl $wave $interval --rails {*}[rails $params]]
-    puts "run $name: $deck_command"
-
-    set status ok
-    set output ""
-    set started [clock seconds]
-    if {[catch {exec {*}$deck_command 2>@1} message]} {
-        set status failed
-        set output "$message\n"
-    } else {
-        if {[catch {exec {*}$check_command 2>@1} checks]} {
-            set status failed
-        }
-        append output "$checks\n"
-        if {[catch {runlog::cpu_seconds [file join $rundir run.log]} cpu]} {
-            set status failed
-            append output "$cpu\n"
-        } else {
-            append output [format "cpu_s = %.1f\n" $cpu]
-        }
-        if {$name eq "hand_at_recal" && ![catch {record::read $wave} rows]} {
-            set nearest {}
-            foreach start [record::edges $rows cal rise] {
-                if {$nearest eq "" || abs($start - $hand_entry) < abs($nearest - $hand_entry)} {
-                    set nearest $start
-                }
+    set params {}
+    set work build/runs
+    set plot {}
+    set wanted {}
+    set rest [lrange $argv 1 end]
+    while {[llength $rest]} {
+        set rest [lassign $rest word]
+        if {$word eq "--params"} {
+            set rest [lassign $rest params]
+            if {$params eq "" || ![file readable $params]} {
+                puts stderr "model_records: cannot read parameters '$params'"
+                return 2
             }
-            append output [format "hand_entry_s = %.5f\nrecalibration_start_s = %.5f\n" $hand_entry $nearest]
+            set params [file normalize $params]
+        } elseif {$word eq "--work"} {
+            set rest [lassign $rest work]
+        } elseif {$word eq "--corner"} {
+            set rest [lassign $rest corner]
+        } elseif {$word eq "--plot"} {
+            set rest [lassign $rest plot]
+        } else {
+            lappend wanted $word
         }
-        if {![regexp {record_failures = 0\M} $output]} {
+    }
+    set names [lmap {name interval chops hands t_stop} [records] {set name}]
+    foreach name $wanted {
+        if {$name ni $names} {
+            puts stderr "model_records: no record named '$name' (records: $names)"
+            return 2
+        }
+    }
+    file mkdir $outdir
+
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        set commit "uncommitted"
+    }
+    if {![catch {exec git status --porcelain -- model benches rtl meas scripts} dirty] && $dirty ne ""} {
+        append commit " with uncommitted changes"
+    }
+    if {$params eq ""} {
+        set parameters "the model's defaults, the typical corner's parameters; arrays and kit at $corner"
+    } else {
+        set parameters "$params; arrays and kit at $corner"
+    }
+
+    set failed 0
+    foreach name $names {
+        if {[llength $wanted] && $name ni $wanted} {
+            continue
+        }
+        set rundir [file join $work model_record_$name]
+        file delete -force $rundir
+        file mkdir $rundir
+        set interval [prepare $name $rundir]
+
+        set deck_command [list tclsh scripts/model_deck.tcl benches/model/record.sp $rundir \
+            --corner $corner --set interval=$interval]
+        if {$params ne ""} {
+            lappend deck_command --params $params
+        }
+        set wave [file join $rundir record_wave.txt]
+        set check_command [list tclsh meas/record.tcl $wave $interval --rails {*}[rails $params]]
+        puts "run $name: $deck_command"
+
+        set status ok
+        set output ""
+        set started [clock seconds]
+        if {[catch {exec {*}$deck_command 2>@1} message]} {
             set status failed
+            set output "$message\n"
+        } else {
+            if {[catch {exec {*}$check_command 2>@1} checks]} {
+                set status failed
+            }
+            append output "$checks\n"
+            if {[catch {runlog::cpu_seconds [file join $rundir run.log]} cpu]} {
+                set status failed
+                append output "$cpu\n"
+            } else {
+                append output [format "cpu_s = %.1f\n" $cpu]
+            }
+            if {$name eq "hand_at_recal" && ![catch {record::read $wave} rows]} {
+                set nearest {}
+                foreach start [record::edges $rows cal rise] {
+                    if {$nearest eq "" || abs($start - $hand_entry) < abs($nearest - $hand_entry)} {
+                        set nearest $start
+                    }
+                }
+                append output [format "hand_entry_s = %.5f\nrecalibration_start_s = %.5f\n" $hand_entry $nearest]
+            }
+            if {![regexp {record_failures = 0\M} $output]} {
+                set status failed
+            }
         }
-    }
-    append output [format "wall_s = %d\n" [expr {[clock seconds] - $started}]]
-    if {$status ne "ok"} {
-        incr failed
-    }
-
-    set channel [open [file join $outdir model_record_$name.txt] w]
-    set command [list tclsh scripts/model_records.tcl $outdir]
-    if {$params ne ""} {
-        lappend command --params $params
-    }
-    if {$plot ne "" && $name eq "interval7"} {
-        lappend command --plot $plot
-    }
-    puts $channel "command: [concat $command $name]"
-    puts $channel "runs: $deck_command"
-    puts $channel "checks: $check_command"
-    puts $channel "commit: $commit"
-    puts $channel "date: [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
-    puts $channel "parameters: $parameters"
-    puts $channel "status: $status"
-    puts $channel ""
-    puts -nonewline $channel $output
-    close $channel
-    puts -nonewline $output
-
-    if {$name eq "interval7" && $plot ne ""} {
-        set title "Model at $corner, interval 7, [expr {$params eq "" ? "default parameters" : [file tail $params]}]"
-        if {[catch {exec tclsh scripts/plot_record.tcl $wave $plot $title 2>@1} message]} {
-            puts $message
+        append output [format "wall_s = %d\n" [expr {[clock seconds] - $started}]]
+        if {$status ne "ok"} {
             incr failed
         }
+
+        set channel [open [file join $outdir model_record_$name.txt] w]
+        set command [list tclsh scripts/model_records.tcl $outdir]
+        if {$params ne ""} {
+            lappend command --params $params
+        }
+        if {$plot ne "" && $name eq "interval7"} {
+            lappend command --plot $plot
+        }
+        puts $channel "command: [concat $command $name]"
+        puts $channel "runs: $deck_command"
+        puts $channel "checks: $check_command"
+        puts $channel "commit: $commit"
+        puts $channel "date: [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"
+        puts $channel "parameters: $parameters"
+        puts $channel "status: $status"
+        puts $channel ""
+        puts -nonewline $channel $output
+        close $channel
+        puts -nonewline $output
+
+        if {$name eq "interval7" && $plot ne ""} {
+            set title "Model at $corner, interval 7, [expr {$params eq "" ? "default parameters" : [file tail $params]}]"
+            if {[catch {exec tclsh scripts/plot_record.tcl $wave $plot $title 2>@1} message]} {
+                puts $message
+                incr failed
+            }
+        }
     }
+    return [expr {$failed > 0}]
 }
-exit [expr {$failed > 0}]
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [model_records::main $argv]
+}

@@ -27,6 +27,16 @@ proc sequencer::count {path name} {
     return [lindex $found 0]
 }
 
+# UNKNOWNS AFTER RESET
+# The reset bench counts unknown outputs and unknown registers apart. Both
+# must be there, and the sequencer_reset figure is their sum, because a
+# register left out of reset can sit unknown behind known outputs.
+proc sequencer::unknowns {path} {
+    set outputs [count $path unknown_outputs]
+    set state [count $path unknown_state]
+    return [list $outputs $state [expr {$outputs + $state}]]
+}
+
 # The lines of a bench log other than its counts, for the run log
 proc sequencer::echo {bench path} {
     foreach line [split [string trimright [text::slurp $path sequencer] \n] \n] {
@@ -60,32 +70,18 @@ proc sequencer::main {} {
     file mkdir $work
 
     # ICARUS BENCHES
+    # The model record in d_cosim runs in the model bench, on the parameters
+    # that it measures at its corner.
     set reset_log [icarus $work heron_seq_reset_tb]
     echo heron_seq_reset_tb $reset_log
-    set unknown [count $reset_log unknown_outputs]
+    lassign [unknowns $reset_log] outputs state unknown
 
     set bench_log [icarus $work heron_seq_tb]
     echo heron_seq_tb $bench_log
-    set failed [dict create icarus [count $bench_log failures]]
+    set failures [count $bench_log failures]
 
-    # MODEL RECORD IN D_COSIM
-    # heron_seq drives the Verilog-A model at its typical parameters while a
-    # hand enters as a recalibration starts. The record's failed checks count
-    # with the bench's; a record that does not run is an error.
-    set records [file join $work records]
-    file mkdir $records
-    catch {exec tclsh scripts/model_records.tcl $records --corner tt --work $records hand_at_recal 2>@1} output
-    set record_log [file join $records model_record_hand_at_recal.txt]
-    echo model_record $record_log
-    dict set failed model_record [count $record_log record_failures]
-
-    # TOTALS
-    # failures is the sum over every source of failed checks in the dictionary.
-    set failures 0
-    dict for {source number} $failed {
-        puts "failed checks, $source: $number"
-        incr failures $number
-    }
+    puts "unknown after reset, outputs: $outputs"
+    puts "unknown after reset, registers: $state"
     puts "unknown_outputs = $unknown"
     puts "failures = $failures"
 }

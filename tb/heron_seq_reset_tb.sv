@@ -18,10 +18,12 @@ module heron_seq_reset_tb;
     always #(ClockPeriod / 2) clk = ~clk;
 
     // CHECKS
-    // Outputs are checked on both clock edges and on every change, from the first
-    // assertion of reset on.
+    // Outputs and every register of the sequencer are checked on both clock edges
+    // and on every output change, from the first assertion of reset on. A register
+    // left out of reset may only feed conditions and never reach an output.
     int  seed = 7;
     int  unknown_outputs = 0;
+    int  unknown_state = 0;
     int  samples = 0;
     int  recalibrations = 0;
     int  overdue_cycles = 0;
@@ -35,6 +37,17 @@ module heron_seq_reset_tb;
                     $display("unknown output at %0.3f ms: preset %b cal %b ready %b",
                              $realtime / 1e3, preset, cal, ready);
                 unknown_outputs++;
+            end
+            if (^{dut.state, dut.count, dut.recal, dut.redo, dut.code} === 1'bx
+                    || ^{dut.quiet_meta, dut.quiet_sync} === 1'bx
+                    || ^{dut.interval_meta, dut.interval_sync, dut.interval_last} === 1'bx) begin
+                if (unknown_state == 0)
+                    $display({"unknown state at %0.3f ms: state %b count %b recal %b redo %b code %b",
+                              " quiet %b%b interval %b %b %b"},
+                             $realtime / 1e3, dut.state, dut.count, dut.recal, dut.redo, dut.code,
+                             dut.quiet_meta, dut.quiet_sync,
+                             dut.interval_meta, dut.interval_sync, dut.interval_last);
+                unknown_state++;
             end
         end
     endtask
@@ -105,6 +118,7 @@ module heron_seq_reset_tb;
         $display("samples checked: %0d, recalibrations: %0d, overdue cycles: %0d",
                  samples, recalibrations, overdue_cycles);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_state = %0d", unknown_state);
         $finish;
     end
 

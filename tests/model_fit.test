@@ -90,6 +90,40 @@ test leak-line-same {two points at one hold difference fail} -body {
     modelfit::leak_line 0.1 1e-15 0.1 2e-15
 } -returnCodes error -match glob -result {*share one hold difference}
 
+# HOLD LEAKAGE
+# Each point is the hold difference and the currents that the holding sources
+# feed into hold_p and hold_n. Sources that feed 30 fA into hold_p and 10 fA
+# into hold_n hold nodes whose devices draw those currents out, so the model
+# sees 20 fA leaving hold_p, and vd falls.
+test hold-leak-sign {a source feeding hold_p gives a negative i_leak} -body {
+    rounded [modelfit::hold_leakage {0.2 30e-15 10e-15} {-0.1 30e-15 10e-15} 0]
+} -result {-2e-14 0}
+
+test hold-leak-mismatch {the stated mismatch is drawn out of hold_p on top} -body {
+    rounded [modelfit::hold_leakage {0.2 30e-15 10e-15} {-0.1 30e-15 10e-15} 50e-15]
+} -result {-7e-14 0}
+
+test hold-leak-hold-n {a source feeding hold_n gives a positive i_leak} -body {
+    rounded [modelfit::hold_leakage {0.2 10e-15 40e-15} {-0.1 10e-15 40e-15} 0]
+} -result {3e-14 0}
+
+# fed difference 30 fA at +0.2 V and 0 at -0.1 V: 100 fS through 10 fA
+test hold-leak-slope {a fed current that grows with vd gives a negative g_leak} -body {
+    rounded [modelfit::hold_leakage {0.2 40e-15 10e-15} {-0.1 10e-15 10e-15} 0]
+} -result {-1e-14 -1e-13}
+
+test hold-leak-order {the points in the other order give the same line} -body {
+    rounded [modelfit::hold_leakage {-0.1 10e-15 10e-15} {0.2 40e-15 10e-15} 0]
+} -result {-1e-14 -1e-13}
+
+test hold-leak-short {a point without its hold_n current fails} -body {
+    modelfit::hold_leakage {0.2 40e-15} {-0.1 10e-15 10e-15} 0
+} -returnCodes error -match glob -result {*a hold difference and two source currents*}
+
+test hold-leak-garbled {a word in place of a current fails} -body {
+    modelfit::hold_leakage {0.2 40e-15 nan-ish} {-0.1 10e-15 10e-15} 0
+} -returnCodes error -match glob -result {*'nan-ish' is not a number}
+
 # MODEL CARD
 test card-line {parameters in order} -body {
     modelfit::card m heron_readout {a1 49.876543 g_cal 1.5e-9}

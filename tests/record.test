@@ -193,6 +193,42 @@ test overdue-bad-code {an interval code of 8 fails} -body {
     record::check [overdue] 8 0.15 1.65
 } -returnCodes error -result {record: interval code must be 0 to 7, got '8'}
 
+# REPEATS
+# In the clean record quiet is low from 0.8 to 1.0 s, inside the window of
+# the recalibration held at 0.5856 s, and returns at 1.0932 s; cal rises
+# again 1.2 ms later.
+test repeat-clean {the clean record holds one repeat, in time} -body {
+    lassign [record::check [clean] 1 0.15 1.65] failures - - - repeats
+    list $failures $repeats
+} -result {{} 1}
+
+test repeat-missing {no cal rise after quiet returns fails} -body {
+    set rows [clean]
+    foreach time {1.093 1.0935 1.100} {
+        set rows [with $rows $time cal 0.0]
+    }
+    failures $rows 1
+} -result {{recalibration with hold edge at 0.5856 s not repeated within 2.0 ms of quiet returning at 1.0932 s}}
+
+test repeat-late {cal rising 3.1 ms after quiet returns fails} -body {
+    failures [with [clean] 1.093 quiet 1.8] 1
+} -result {{recalibration with hold edge at 0.5856 s not repeated within 2.0 ms of quiet returning at 1.0913 s}}
+
+test repeat-outside {quiet low only after the window asks for no repeat} -body {
+    set rows [clean]
+    foreach time {0.800 0.900 1.000} {
+        set rows [with $rows $time quiet 1.8]
+    }
+    lassign [record::check $rows 1 0.15 1.65] failures - - - repeats
+    list $failures $repeats
+} -result {{} 0}
+
+test repeat-power-up {quiet low after the power-up hold edge asks for no repeat} -body {
+    set rows [with [with [clean] 0.300 quiet 0.0] 0.575 quiet 0.0]
+    set rows [with $rows 0.580 quiet 0.0]
+    lindex [record::check $rows 1 0.15 1.65] 4
+} -result 1
+
 test rails-order {rails given the wrong way round fail} -body {
     record::check [overdue] 1 1.65 0.15
 } -returnCodes error -result {record: the low rail must lie below the high rail}

@@ -31,4 +31,17 @@ test count-garbled {a word in place of the count fails} -body {
     sequencer::count [file join $cases seq_garbled.log] failures
 } -returnCodes error -match glob -result {*unreadable failures 'x'}
 
+# SEQUENCER::UNKNOWNS
+test unknowns-sum {unknown registers add to unknown outputs} -body {
+    sequencer::unknowns [file join $cases seq_unknown_state.log]
+} -result {2 5 7}
+
+test unknowns-state-missing {a reset bench that counts no registers fails} -body {
+    sequencer::unknowns [file join $cases seq_outputs_only.log]
+} -returnCodes error -match glob -result {*has no unknown_state}
+
+test unknowns-garbled {a garbled register count fails} -body {
+    sequencer::unknowns [file join $cases seq_state_garbled.log]
+} -returnCodes error -match glob -result {*unreadable unknown_state 'n/a'}
+
 cleanupTests

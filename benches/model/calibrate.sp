@@ -5,11 +5,15 @@
 .include model_params.spice
 .include benches/lib/tmos.spice
 .include benches/lib/sources.spice
-.include benches/lib/sequencer.spice
-.include benches/lib/power_up.spice
+.include benches/model/sequencer.spice
+.include benches/lib/power_up_supply.spice
+
+* POWER-UP SEQUENCER, quiet and interval low
+xsupply vsrc vdd 0 supply
+xseq clk rst_n 0 0 0 0 preset cal ready vdd 0 seq_model
+cready ready 0 1p
 
 * READOUT MODELS AT +2 MV AND -2 MV
-xsupply vsrc vdd 0 supply
 nreadout vdd 0 iref vref sens_a sens_b out preset cal heron_model
 xsens_a sens_a temp_a 0 tmos
 xsens_b sens_b temp_b 0 tmos

@@ -42,6 +42,15 @@ ac lin 1 2 2
 let gain_2hz = db(v(out) / (v(sens_a) - v(sens_b)))
 echo "model_gain_2hz_db = $&gain_2hz"
 
+* BANDWIDTH, -3 dB from the gain at 2 Hz
+ac dec 20 0.5 10meg
+let gband = mag(v(out) / (v(sens_a) - v(sens_b)))
+meas ac gain_ref find gband at=2
+let g3db = gain_ref / sqrt(2)
+meas ac bw when gband=g3db fall=1
+let bw_khz = bw / 1000
+echo "model_bw_khz = $&bw_khz"
+
 * INPUT NOISE
 * The arrays make device noise of their own, which the readout figure leaves
 * out, so only the model's two sources are referred to the input. ngspice 45

@@ -40,6 +40,15 @@ let gdiff = mag(v(out) / (v(sens_a) - v(sens_b)))
 let gain_2hz = gdiff
 echo "readout_gain_2hz = $&gain_2hz"
 
+* HELD BANDWIDTH, -3 dB from the gain at 2 Hz
+ac dec 20 0.5 10meg
+let gband = mag(v(out) / (v(sens_a) - v(sens_b)))
+meas ac gain_ref find gband at=2
+let g3db = gain_ref / sqrt(2)
+meas ac bw when gband=g3db fall=1
+let bw_khz = bw / 1000
+echo "readout_bw_khz = $&bw_khz"
+
 * NOISE DENSITY, TOTAL AND BY DEVICE
 * as in the noise bench: cal high with each hold node held in the band by 1 F
 alter chold_p capacitance = 1

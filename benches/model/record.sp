@@ -8,7 +8,7 @@
 .include record_stimulus.spice
 .include benches/lib/tmos.spice
 .include benches/lib/sources.spice
-.include benches/lib/sequencer.spice
+.include benches/model/sequencer.spice
 
 .param interval=7
 .csparam t_stop_run={t_stop}
@@ -24,7 +24,7 @@ cquiet quiet 0 0.2p
 vint2 int2 0 dc {vdd*floor(interval/4)}
 vint1 int1 0 dc {vdd*(floor(interval/2)-2*floor(interval/4))}
 vint0 int0 0 dc {vdd*(interval-2*floor(interval/2))}
-xseq clk rst_n quiet int2 int1 int0 preset cal ready vdd 0 seq_recal
+xseq clk rst_n quiet int2 int1 int0 preset cal ready vdd 0 seq_model
 cready ready 0 1p
 
 * READOUT MODEL, PIXEL AND ARRAYS
