@@ -62,9 +62,13 @@ layout:
 	@rm -f build/layout/lna_core_loop.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core_loop.tcl </dev/null >build/layout/lna_core_loop.log 2>&1
 	@test -s build/layout/lna_core_loop.gds || { tail -20 build/layout/lna_core_loop.log; exit 1; }
+	@rm -f build/layout/cal_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cal_core.tcl </dev/null >build/layout/cal_core.log 2>&1
+	@test -s build/layout/cal_core.gds || { tail -20 build/layout/cal_core.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/img/lna_core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cal_core.gds doc/img/cal_core_layout.png
 
 # MAIN JOB
 readout: tools all

@@ -86,7 +86,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l45 lab=push}
 C {lab_pin.sym} 280 400 0 0 {name=l46 lab=replica}
 C {lab_pin.sym} 320 430 0 0 {name=l47 lab=sink_a}
 C {lab_pin.sym} 320 400 0 0 {name=l48 lab=vss}
-T {about 1/90 of the sink at balance} 340 380 0 0 0.2 0.2 {}
+T {W/L 1/100 of M11, so about 1/101 of the sink at balance} 340 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M13 L=4 W=40 nf=10 mult=1 ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l50 lab=replica}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 320 630 0 0 {name=l61 lab=ota}
 C {lab_pin.sym} 280 600 0 0 {name=l62 lab=push}
 C {lab_pin.sym} 320 570 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 320 600 0 0 {name=l64 lab=vdd}
-T {divides by about 55, sets the loop crossover} 340 580 0 0 0.2 0.2 {}
+T {divides by 66.7 (W/L 10 against 0.15), sets the loop crossover} 340 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M17 L=4 W=40 nf=10 mult=1 ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 630 0 0 {name=l65 lab=pull}
 C {lab_pin.sym} 580 600 0 0 {name=l66 lab=pull}

@@ -79,7 +79,7 @@ proc draw_lna_fb {} {
 
     # UNITS
     # 2 x 52 units in one guard ring; R2 in the middle pair, R1a and R1b
-    # alternating outwards, two dummies at each end
+    # interleaved outwards, two dummies at each end
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
@@ -90,16 +90,36 @@ proc draw_lna_fb {} {
     set edge [expr {$ring_out + 0.03}]
 
     # CHAINS
-    # R1a runs from L49 up the slots to R48, R1b is its mirror image. Links
-    # alternate top and bottom, and each chain takes metal1 on one side and
-    # metal2 on the other so that both see the same wiring.
+    # R1a takes the sides L L R L R in slots 1 to 5 and L R R L in every group
+    # of four from slot 6 out, R1b the mirror image. R1a has 25 units on the
+    # left against 24 on the right, and this order still puts its centroid
+    # within 0.01 pitch of the centre line. Each chain runs inwards along its
+    # left slots from L49 and out along its right ones to R48, so no two links
+    # on one track overlap. Links alternate top and bottom, and each chain
+    # takes metal1 on one side and metal2 on the other so that both see the
+    # same wiring.
+    set sides {L L R L R}
+    for {set k 6} {$k <= 49} {incr k 4} {
+        lappend sides L R R L
+    }
+    set left {}
+    set right {}
+    set k 0
+    foreach side $sides {
+        incr k
+        if {$side eq "L"} {
+            set left [linsert $left 0 $k]
+        } else {
+            lappend right $k
+        }
+    }
     set chain_a {}
     set chain_b {}
-    for {set k 49} {$k >= 1} {incr k -2} {
+    foreach k $left {
         lappend chain_a [list L $k]
         lappend chain_b [list R $k]
     }
-    for {set k 2} {$k <= 48} {incr k 2} {
+    foreach k $right {
         lappend chain_a [list R $k]
         lappend chain_b [list L $k]
     }

@@ -41,8 +41,8 @@ namespace eval centroid {
         }
     }
 
-    # Cores checked by default. cal_core joins the list once its layout is drawn.
-    variable drawn {lna_core}
+    # Cores checked by default
+    variable drawn {lna_core cal_core}
 }
 
 # EXTRACTION
@@ -586,4 +586,22 @@ proc centroid::check {core groups text {source extraction}} {
 
 proc centroid::check_file {core groups path} {
     return [check $core $groups [text::slurp $path centroid] $path]
+}
+
+# LISTED MISSES
+# Groups that signoff/pending lists as not yet met, as "centroid:CORE:GROUP
+# reason" rows. Returns the list of CORE GROUP pairs; a row without a reason
+# is an error.
+proc centroid::listed {text} {
+    set listed {}
+    foreach line [split $text \n] {
+        if {![string match centroid:* $line]} {
+            continue
+        }
+        if {![regexp {^centroid:(\S+):(\S+)\s+\S} $line -> core group]} {
+            error "centroid: pending row without core, group or reason: '$line'"
+        }
+        lappend listed [list $core $group]
+    }
+    return $listed
 }

@@ -81,6 +81,10 @@ proc extract {core gds folder} {
     return $ext
 }
 
+# Groups that signoff/pending lists are printed as misses and gate nothing,
+# but a listed group that is met must leave the list.
+set listed [centroid::listed [text::slurp [file join $root signoff pending] centroid]]
+
 # CHECK EACH CORE
 set failures {}
 set measured 0
@@ -108,7 +112,16 @@ foreach core $cores {
     foreach result $results {
         puts [lindex $result 2]
         incr measured
-        if {[lindex $result 1] ne "met"} {
+        set key [list $core [lindex $result 0]]
+        set met [expr {[lindex $result 1] eq "met"}]
+        if {$key in $listed} {
+            if {$met} {
+                puts "$core [lindex $result 0]: met but listed in signoff/pending, remove the row"
+                lappend failures "$core [lindex $result 0]"
+            } else {
+                puts "$core [lindex $result 0]: missed, listed in signoff/pending"
+            }
+        } elseif {!$met} {
             lappend failures "$core [lindex $result 0]"
         }
     }

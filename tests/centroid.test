@@ -159,9 +159,15 @@ proc run_in {folder args} {
     return [list $status $output]
 }
 
+# A project root of its own with an empty pending list
+proc root_folder {folder} {
+    file mkdir [file join $folder signoff]
+    close [open [file join $folder signoff pending] w]
+}
+
 proc draw {name patch} {
     set folder [file join $::scratch $name]
-    file mkdir $folder
+    root_folder $folder
     file copy [file join $::project layout] $folder
     if {$patch ne ""} {
         lassign [run_in $folder patch -p1 -s -i $patch] status output
@@ -212,13 +218,14 @@ test fault-clean-passes {without the patch the whole core passes} -body {
 
 test missing-layout {a listed core without its layout fails} -body {
     set empty [file join $scratch empty]
-    file mkdir $empty
+    root_folder $empty
     run_in $empty tclsh [file join $project scripts centroid.tcl] -root $empty -work [file join $empty work] lna_core
 } -result {1 {lna_core: FAILED, no layout build/layout/lna_core.gds
 centroid: FAIL (lna_core)}}
 
 test garbled-layout {a GDS that Magic cannot read fails} -body {
     set bad [file join $scratch bad]
+    root_folder $bad
     file mkdir [file join $bad build layout]
     set channel [open [file join $bad build layout lna_core.gds] w]
     puts $channel "not a stream file"
@@ -227,6 +234,22 @@ test garbled-layout {a GDS that Magic cannot read fails} -body {
         status output
     list $status [string match "lna_core: FAILED, *" $output] [lindex [split [string trim $output] \n] end]
 } -result {1 1 {centroid: FAIL (lna_core)}}
+
+test listed-pending {a listed group is a miss of its own} -body {
+    set found [file join $scratch listed]
+    root_folder $found
+    centroid::listed "readout_cpu  the readout bench\ncentroid:cal_core:switches  mirror twins\ncentroid:lna_core:r1a_r1b  a slip"
+} -result {{cal_core switches} {lna_core r1a_r1b}}
+
+test listed-no-reason {a pending row of the check without a reason fails} -body {
+    centroid::listed "centroid:cal_core:switches"
+} -returnCodes error -match glob -result {centroid: pending row without core, group or reason*}
+
+test listed-no-pending {a root without signoff/pending fails} -body {
+    set bare [file join $scratch bare]
+    file mkdir $bare
+    lindex [run_in $bare tclsh [file join $project scripts centroid.tcl] -root $bare -work [file join $bare work] lna_core] 0
+} -result 1
 
 file delete -force $scratch
 cleanupTests
