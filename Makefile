@@ -130,10 +130,11 @@ records: all
 	tclsh scripts/model_records.tcl $(RUNS) --params $(FAST_HOT_PARAMS) --plot doc/img/model_record_fast_hot.png
 
 # ERROR BUDGET
-# Netlist variants of the top cell: each block on a supply of its own, and
-# each block's mismatch behind a switch.
+# Netlist variants of the top cell: each block on a supply of its own, and in
+# the masked one its mismatch behind a switch too; cal_core is opened into its
+# leaves.
 VARIANTS := build/netlist/heron_readout_split.spice build/netlist/heron_readout_masked.spice
-build/netlist/heron_readout_%.spice: netlist/heron_readout.spice scripts/variant_netlist.tcl
+build/netlist/heron_readout_%.spice: netlist/heron_readout.spice build/cells/cal_core.spice scripts/variant_netlist.tcl
 	tclsh scripts/variant_netlist.tcl $* $@
 
 budget: all $(VARIANTS)

@@ -1,73 +1,158 @@
-* psrr_budget: input-referred supply rejection at 1 kHz with the ripple on one block at a time
-* The readout is the split variant of the top cell, in which each block takes
-* vdd through a 0 V source of its own. The held state is found as in psrr.
+* psrr_budget: supply rejection of the held readout by supply path and by block mismatch
+* The readout is the masked variant of the top cell: each block takes vdd
+* through a 0 V source of its own and keeps the sample's mismatch only while
+* its mm_ parameter is 1. The held state is found as in psrr.
 .include benches/lib/tmos.spice
 .include benches/lib/sources.spice
-.include build/netlist/heron_readout_split.spice
+.include build/netlist/heron_readout_masked.spice
 .option gmin=1e-15
 
+* in the order of the mismatch loop below: 0 every block, 1 arrays, 2 bias,
+* 3 array, 4 core, 5 sub, 6 sub_fb, 7 ota, 8 hold, 9 trim, 10 none
+.param budget_block=0
+.param on_arrays={mc_mm_switch * (budget_block == 0 || budget_block == 1)}
+
+.subckt tmos_masked sens temp vss mc_mm_switch=0
+xarray sens temp vss tmos
+.ends tmos_masked
+
 * BENCH
+* Instances in the order of readout_env.spice, so that a seed draws the same
+* sample as in psrr. iref's path to vdd has its own 0 V source too.
 vsup vsrc 0 dc {vdd} ac 0
 xsupply vsrc vdd 0 supply
+xdut vdd 0 iref vref sens_a sens_b out preset cal heron_readout_masked
++ mm_bias={mc_mm_switch * (budget_block == 0 || budget_block == 2)}
++ mm_array={mc_mm_switch * (budget_block == 0 || budget_block == 3)}
++ mm_core={mc_mm_switch * (budget_block == 0 || budget_block == 4)}
++ mm_sub={mc_mm_switch * (budget_block == 0 || budget_block == 5)}
++ mm_sub_fb={mc_mm_switch * (budget_block == 0 || budget_block == 6)}
++ mm_ota={mc_mm_switch * (budget_block == 0 || budget_block == 7)}
++ mm_hold={mc_mm_switch * (budget_block == 0 || budget_block == 8)}
++ mm_trim={mc_mm_switch * (budget_block == 0 || budget_block == 9)}
+xsens_a sens_a temp_a 0 tmos_masked mc_mm_switch={on_arrays}
+xsens_b sens_b temp_b 0 tmos_masked mc_mm_switch={on_arrays}
 xvref vref 0 vref_src
-xiref iref vdd 0 iref_src
-xsens_a sens_a temp_a 0 tmos
-xsens_b sens_b temp_b 0 tmos
+xiref iref vdd_iref 0 iref_src
+vsupply_iref vdd_iref vdd dc 0 ac 0
+cload out 0 10p
 vtemp_a temp_a 0 dc 0 ac 1
 vtemp_b temp_b 0 dc 0
-cload out 0 10p
-xdut vdd 0 iref vref sens_a sens_b out preset cal heron_readout_split
-
-* HELD STATE
-vpreset preset 0 dc 0
-vcal cal 0 dc {vdd}
-vtie_p tie_p 0 dc 0
-rtie_p tie_p tie_pl 1e18 noisy=0
-ltie_p tie_pl xdut.hold_p 1e12
-vtie_n tie_n 0 dc 0
-rtie_n tie_n tie_nl 1e18 noisy=0
-ltie_n tie_nl xdut.hold_n 1e12
+vmismatch mismatch 0 dc {mc_mm_switch}
+vhigh high 0 dc {vdd}
+.include benches/lib/held.spice
 
 .control
 set num_threads=1
+set index = 0
+foreach block all arrays bias array core sub sub_fb ota hold trim none
+  alterparam budget_block = $index
+  reset
 
-* CALIBRATED POINT, THEN HOLD
-op
-let hold_p = v(xdut.hold_p)
-let hold_n = v(xdut.hold_n)
-alter vtie_p dc = $&hold_p
-alter vtie_n dc = $&hold_n
-alter rtie_p resistance = 1e9
-alter rtie_n resistance = 1e9
-alter vcal dc = 0
-op
-let held_error = 1000 * abs(v(out) - v(vref))
-echo "held_error_mv = $&held_error"
-if held_error > 30
-  echo "error: out is more than 30 mV from vref in the held state"
-  quit 1
-end
+  * CALIBRATED POINT, THEN HOLD
+  * every source set again, whether or not reset undid the last pass
+  alter vtemp_a acmag = 1
+  alter vsup acmag = 0
+  alter vtie_p dc = 0
+  alter vtie_n dc = 0
+  alter rtie_p resistance = 1e18
+  alter rtie_n resistance = 1e18
+  if $index eq 0
+    op
+    let high = v(high)
+    set high = "$&high"
+  end
+  alter vcal dc = $high
+  op
+  let sampled = v(mismatch)
+  set sampled = "$&sampled"
+  let hold_p = v(xdut.hold_p)
+  let hold_n = v(xdut.hold_n)
+  alter vtie_p dc = $&hold_p
+  alter vtie_n dc = $&hold_n
+  alter rtie_p resistance = 1e9
+  alter rtie_n resistance = 1e9
+  alter vcal dc = 0
+  op
+  let held_error = 1000 * abs(v(out) - v(vref))
+  if held_error > 30
+    echo "error: out is more than 30 mV from vref in the held state ($block)"
+    quit 1
+  end
 
-* DIFFERENTIAL GAIN
-ac lin 1 1k 1k
-let gain = db(v(out) / (v(sens_a) - v(sens_b)))
-set gain_db = "$&gain"
-alter vtemp_a ac = 0
+  * DIFFERENTIAL GAIN, 1 kHz and 1 MHz
+  ac dec 1 1k 1meg
+  let points = length(frequency)
+  if points ne 4
+    echo "error: the AC run does not hold 1 kHz and 1 MHz alone"
+    quit 1
+  end
+  let gain_band = db(v(out) / (v(sens_a) - v(sens_b)))
+  let gain_1k = gain_band[0]
+  let gain_1meg = gain_band[3]
+  set gain_1k = "$&gain_1k"
+  set gain_1meg = "$&gain_1meg"
+  alter vtemp_a acmag = 0
 
-* WHOLE SUPPLY, ripple referred to the vdd pin
-alter vsup ac = 1
-ac lin 1 1k 1k
-let psrr = $gain_db - db(v(out) / v(vdd))
-echo "psrr_all_db = $&psrr"
-alter vsup ac = 0
+  * WHOLE SUPPLY, ripple referred to the vdd pin
+  alter vsup acmag = 1
+  ac dec 1 1k 1meg
+  set whole = $curplot
+  let ripple = v(out) / v(vdd)
+  let psrr_1k = $gain_1k - db(ripple[0])
+  let psrr_1meg = $gain_1meg - db(ripple[3])
+  echo "psrr_{$block}_db = $&psrr_1k"
+  echo "psrr_1meg_{$block}_db = $&psrr_1meg"
+  alter vsup acmag = 0
 
-* ONE BLOCK AT A TIME
-foreach block bias array core sub ota hold trim
-  alter v.xdut.vsupply_$block acmag = 1
-  ac lin 1 1k 1k
-  let psrr = $gain_db - db(v(out))
-  echo "psrr_{$block}_db = $&psrr"
-  alter v.xdut.vsupply_$block acmag = 0
+  * BY SUPPLY PATH, with the mismatch of every block of the sample
+  * Ripple goes on one path's source at a time. The little that its current
+  * leaves on the vdd pin reaches every path, so that share is taken off with
+  * the whole-supply transfer. What is left adds up to the whole-supply
+  * ripple as phasors, in mV at out per V at the vdd pin.
+  if $index eq 0
+    let part = 1000 * real(ripple[0])
+    echo "ripple_all_1k_re = $&part"
+    let part = 1000 * imag(ripple[0])
+    echo "ripple_all_1k_im = $&part"
+    let part = 1000 * real(ripple[3])
+    echo "ripple_all_1meg_re = $&part"
+    let part = 1000 * imag(ripple[3])
+    echo "ripple_all_1meg_im = $&part"
+    foreach path bias array core sub ota hold trim
+      alter v.xdut.vsupply_$path acmag = 1
+      ac dec 1 1k 1meg
+      let share = v(out) - {$whole}.ripple * v(vdd)
+      let part = 1000 * real(share[0])
+      echo "ripple_{$path}_1k_re = $&part"
+      let part = 1000 * imag(share[0])
+      echo "ripple_{$path}_1k_im = $&part"
+      let part = 1000 * real(share[3])
+      echo "ripple_{$path}_1meg_re = $&part"
+      let part = 1000 * imag(share[3])
+      echo "ripple_{$path}_1meg_im = $&part"
+      alter v.xdut.vsupply_$path acmag = 0
+    end
+    alter vsupply_iref acmag = 1
+    ac dec 1 1k 1meg
+    let share = v(out) - {$whole}.ripple * v(vdd)
+    let part = 1000 * real(share[0])
+    echo "ripple_iref_1k_re = $&part"
+    let part = 1000 * imag(share[0])
+    echo "ripple_iref_1k_im = $&part"
+    let part = 1000 * real(share[3])
+    echo "ripple_iref_1meg_re = $&part"
+    let part = 1000 * imag(share[3])
+    echo "ripple_iref_1meg_im = $&part"
+    alter vsupply_iref acmag = 0
+
+    * one block's mismatch at a time only in a mismatch sample
+    if $sampled < 0.5
+      break
+    end
+  end
+  let next = $index + 1
+  set index = "$&next"
 end
 .endc
 .end

@@ -1,6 +1,14 @@
 # Post script of the noise bench: readout noise without the arrays' own noise
 source [file join [file dirname [info script]] noise.tcl]
 
+# An op found by the transient fallback left both arrays off once while out
+# still sat on vref, so such a run is refused.
+source [file join [file dirname [info script]] runlog.tcl]
+set fallbacks [runlog::transient_ops [file join $env(SIGNOFF_DIR) run.log]]
+if {$fallbacks} {
+    error "noise: $fallbacks operating points came from ngspice's transient fallback"
+}
+
 set totals [noise::read_totals [file join $env(SIGNOFF_DIR) noise_totals.txt]]
 set gain [noise::mean_gain [file join $env(SIGNOFF_DIR) gain_band.txt]]
 set arrays [expr {hypot([noise::instance_total $totals xsens_a], [noise::instance_total $totals xsens_b]) / $gain}]

@@ -23,3 +23,11 @@ proc runlog::cpu_seconds {path} {
     }
     return $found
 }
+
+# OPERATING-POINT FALLBACK
+# Number of operating points that ngspice found only by its transient
+# fallback, which can settle on a point other than the circuit's.
+proc runlog::transient_ops {path} {
+    set text [text::slurp $path runlog]
+    return [regexp -all -line {^Note: Transient op started} $text]
+}

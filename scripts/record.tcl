@@ -48,12 +48,14 @@ foreach corner {tt slow_cold fast_hot} {
 }
 
 # ERROR BUDGET
-# Noise by block from the noise bench, offset with mismatch on one block at a
-# time, and rejection with ripple on one block at a time, at the three corners.
+# Noise by block from the noise bench, and at the three corners with 20 seeds:
+# offset with mismatch on one block at a time, rejection by supply path, and
+# rejection with mismatch on one block at a time. psrr_budget also runs
+# without mismatch for the split by supply path.
 dict set groups budget {noise_budget offset_budget psrr_budget}
 lappend group_runs noise_budget signoff/heron.toml {noise --corner tt,slow_cold,fast_hot --samples 0}
 lappend group_runs offset_budget $review {offset_budget --corner tt,slow_cold,fast_hot --samples 20}
-lappend group_runs psrr_budget $review {psrr_budget --corner tt,slow_cold,fast_hot --samples 0}
+lappend group_runs psrr_budget $review {psrr_budget --corner tt,slow_cold,fast_hot --samples 20}
 
 # Hold drift against temperature, for the longest safe recalibration interval
 dict set groups drift_temperature {drift_tt drift_slow_cold drift_fast_cold drift_fast_room}

@@ -2,52 +2,140 @@
 # usage: tclsh scripts/variant_netlist.tcl split|masked OUTPUT
 #   split   every block takes vdd through a 0 V source of its own,
 #           vsupply_<instance>, so that ripple can reach one block at a time
-#   masked  every block sits in a wrapper whose mc_mm_switch is a parameter
-#           mm_<instance> of the top cell, so that mismatch can be kept on
-#           one block at a time
+#   masked  as split, and every block sits in a wrapper whose mc_mm_switch is
+#           a parameter mm_<instance> of the top cell, so that mismatch can be
+#           kept on one block at a time
+# Cores that only place leaves are opened into their leaves, because a drawn
+# core is extracted flat and its blocks could no longer be told apart.
 
 lassign $argv mode output
-if {$mode ni {split masked} || $output eq ""} {
+if {$mode ni {split masked} || $output eq "" || [llength $argv] != 2} {
     puts stderr "usage: variant_netlist.tcl split|masked OUTPUT"
     exit 2
 }
 set source netlist/heron_readout.spice
-set channel [open $source r]
-set lines [split [read $channel] \n]
-close $channel
+set cores {cal build/cells/cal_core.spice}
 
-set body {}
-set wrappers {}
-set instances {}
-set inside 0
+proc fail {message} {
+    puts stderr "variant_netlist: $message"
+    exit 1
+}
+
+# Lines of a netlist with continuations joined
+proc read_lines {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Ports and lines of one subcircuit
+proc subcircuit {lines cell path} {
+    set inside 0
+    set body {}
+    foreach line $lines {
+        if {[regexp "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [string match -nocase .ends* $line]} {
+            return [list $ports $body]
+        }
+        if {$inside} {
+            lappend body $line
+        }
+    }
+    fail "no subcircuit $cell in $path"
+}
+
+# LEAVES OF A CORE
+# Each leaf keeps its instance name without the x; the core's inner nets take
+# the core's name as a prefix.
+proc open_core {name nodes cell path} {
+    lassign [subcircuit [read_lines $path] $cell $path] ports body
+    if {[llength $ports] != [llength $nodes]} {
+        fail "x$name has [llength $nodes] nodes, $cell in $path has [llength $ports] ports"
+    }
+    set map [dict create]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    set leaves {}
+    foreach line $body {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^x(\S+)\s+(.*)$} $line -> leaf rest]} {
+            fail "$cell in $path holds more than instances: $line"
+        }
+        set leaf_nodes [lmap net [lrange $rest 0 end-1] {
+            expr {[dict exists $map $net] ? [dict get $map $net] : "${name}_$net"}
+        }]
+        lappend leaves [list $leaf $leaf_nodes [lindex $rest end]]
+    }
+    if {![llength $leaves]} {
+        fail "$cell in $path places no instances"
+    }
+    return $leaves
+}
+
+# TOP CELL
+lassign [subcircuit [read_lines $source] heron_readout $source] header lines
+set items {}
 foreach line $lines {
-    if {[regexp {^\.subckt heron_readout (.*)$} $line -> ports]} {
-        set inside 1
-        set header $ports
-        continue
-    }
-    if {$inside && [string match .ends* $line]} {
-        set inside 0
-        continue
-    }
-    if {!$inside} {
-        continue
-    }
     if {![regexp {^x(\S+)\s+(.*)$} $line -> name rest]} {
-        lappend body $line
+        lappend items [list line $line]
         continue
     }
     set nodes [lrange $rest 0 end-1]
     set cell [lindex $rest end]
-    lappend instances $name
-
-    if {$mode eq "split"} {
-        if {"vdd" ni $nodes} {
-            lappend body $line
-            continue
+    if {[dict exists $cores $name]} {
+        lappend items [list line "* x$name, $cell opened into its leaves"]
+        foreach leaf [open_core $name $nodes $cell [dict get $cores $name]] {
+            lappend items [list block {*}$leaf]
         }
+    } else {
+        lappend items [list block $name $nodes $cell]
+    }
+}
+set names {}
+foreach item $items {
+    if {[lindex $item 0] eq "block"} {
+        lappend names [lindex $item 1]
+    }
+}
+if {![llength $names]} {
+    fail "no blocks in heron_readout of $source"
+}
+if {[llength [lsort -unique $names]] != [llength $names]} {
+    fail "two blocks share a name: [lsort $names]"
+}
+
+# VARIANT
+set body {}
+set wrappers [dict create]
+foreach item $items {
+    if {[lindex $item 0] eq "line"} {
+        lappend body [lindex $item 1]
+        continue
+    }
+    lassign $item kind name nodes cell
+    if {"vdd" in $nodes} {
         set nodes [lmap node $nodes {expr {$node eq "vdd" ? "vdd_$name" : $node}}]
-        lappend body "x$name $nodes $cell" "vsupply_$name vdd_$name vdd dc 0 ac 0"
+        lappend body "vsupply_$name vdd_$name vdd dc 0 ac 0"
+    }
+    if {$mode eq "split"} {
+        lappend body "x$name $nodes $cell"
         continue
     }
     if {![dict exists $wrappers $cell]} {
@@ -60,16 +148,12 @@ foreach line $lines {
     }
     lappend body "x$name $nodes ${cell}_masked mc_mm_switch=\{mm_$name\}"
 }
-if {![info exists header] || [llength $instances] == 0} {
-    puts stderr "variant_netlist: no heron_readout subcircuit with blocks in $source"
-    exit 1
-}
 
 set text [list "* Generated by scripts/variant_netlist.tcl $mode from $source; do not edit"]
 if {$mode eq "split"} {
     lappend text ".subckt heron_readout_split $header" {*}$body ".ends heron_readout_split"
 } else {
-    set parameters [lmap name $instances {string cat mm_ $name =0}]
+    set parameters [lmap name $names {string cat mm_ $name =0}]
     lappend text {*}[concat {*}[dict values $wrappers]]
     lappend text ".subckt heron_readout_masked $header $parameters" {*}$body ".ends heron_readout_masked"
 }

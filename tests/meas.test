@@ -169,6 +169,15 @@ test runlog-none {a log without an analysis time fails} -body {
     runlog::cpu_seconds [file join $cases run_no_time.log]
 } -returnCodes error -match glob -result {*has no analysis time}
 
+test runlog-transient-op {an op by the transient fallback is counted} -body {
+    list [runlog::transient_ops [file join $cases run_transient_op.log]] \
+        [runlog::transient_ops [file join $cases run_tail.log]]
+} -result {1 0}
+
+test runlog-transient-missing {a missing log fails} -body {
+    runlog::transient_ops [file join $cases no_such.log]
+} -returnCodes error -match glob -result {runlog: cannot read*}
+
 test runlog-missing {a missing log fails} -body {
     runlog::cpu_seconds [file join $cases no_such.log]
 } -returnCodes error -match glob -result {runlog: cannot read*}

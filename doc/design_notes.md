@@ -58,6 +58,7 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **The noise analysis could not find the held operating point.** ngspice solves the point again for .noise, from scratch, and the hold-mode cells have nodes fed by pA, so gmin and source stepping failed and the transient fallback settled on a railed chain (400 uV of noise). The noise bench checks the held point first, then runs .noise with cal high and each hold node held by 1 F to its calibrated voltage, which is the held circuit in the band.
 - **The drift bench lost its sequencer on `reset`.** After `alterparam` and `reset`, d_cosim came back with no ports. The bench now runs two readouts, at +2 mV and -2 mV, in one transient with one sequencer.
 - **The readout bench runs past its CPU budget under load.** It took 448 s at tt alone on the machine (`signoff sim signoff/heron.toml readout --corner tt` on the first commit's cells) but 533 to 654 s a corner in the CI runs of commits c1037ed, 82601ee and 2ed5833, where it shares the machine with the mismatch runs, against the plan's 10 minutes. The plan's fallback, the clock as an XSPICE digital oscillator, ran five times faster on calibrate but stopped at most corners with "time reversal in Icarus Shim VPI": d_cosim cannot take back a clock event when ngspice rejects the analog step after it. The clock stays an analog pulse, which places a breakpoint on each edge; edges of 1 us instead of 20 ns saved only about a quarter. This stays on the pending list. On the extracted core it took 685 to 706 s a corner in the CI run of commit 06dc082 and 874 s at tt in `make readout` from a fresh clone of commit 3730a6c, so the drawn core did not bring it under the budget.
+- **The clock set the readout's time steps long after it mattered.** With interval 0 no pin moves after the hold edge, so the readout and drift benches stop clk 10 ms after it. The readout at tt gave the same figures to every printed digit with the clock stopped and running to the end, in 458 against 739 s of CPU (doc/runs/readout_tt.txt and readout_clock_running_tt.txt, both on cal_core's schematic).
 - **noise read the spectral plot instead of the totals.** Plot numbers are shared between analyses in one run (here noise2 was the spectra and noise3 the totals). The bench prints the current plot right after the analysis, which is the integrated one.
 
 ## Drawn core
@@ -70,7 +71,16 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **lna_fb landed 0.27 um and 0.8 um off.** `getcell` placed the subcells by a bounding box other than the one `select top cell` reports. Subcells are now placed by their origin.
 - **A GDS written after a DRC style change read as res_generic_po in LVS.** The layout script writes the GDS before any DRC style is set and never changes it.
 - **Via pads of 0.4 um broke the metal3 minimum area.** Stacked pads are now 0.5 um.
-- **R1a and R1b cannot share one centroid in one row.** With 49 units each at half-odd positions either side of R2, their centroids sit half a pitch (0.61 um) apart, while R1a + R1b and R2 are exactly centred. A linear gradient therefore cancels in the gain 1 + 2·R1/R2 and leaves about 1.2 um times the gradient in R1a/R1b.
+- **R1a and R1b did not share one centroid.** R1a took 25 slots on the left of R2 and 24 on the right, so the centroid check put R1a and R1b 1.04 unit pitches apart, while R1a + R1b and R2 were exactly centred. The string now places R1a on the sides L L R L R for its first five slots and then L R R L in groups of four, with R1b the mirror image: 0.02 pitch, and R1 against R2 still 0.
+
+## Calibration core
+
+- **The held-state noise run fell on a dead operating point.** With cal low and the hold nodes on 1 GOhm ties at gmin 1e-15, the op inside .noise failed gmin and source stepping and fell back to a transient op with both arrays off. out still sat on vref, so the held-error check passed, but the noise came out at 0.79 uV at tt with the arrays' own noise at 0.0001 uV and 38 uV at fast_hot. The `op` command on the same circuit found the live point. The noise run now ties the hold nodes through 1 kOhm (the 1e12 H still isolates them in the band) and sets gmin back to 1e-12, which the pinned hold nodes no longer feel.
+- **v_mid was 0.98 V at tt.** The resistor was 970 um of res_high_po_0p35, taken as 900 kOhm, but this body simulates at about 1 kOhm per um of length (205 um gives 204.9 kOhm), so 966 kOhm. It is now 892 um for 0.900 V at tt with the bench reference, 0.932 V at slow_cold and 0.835 V at fast_hot.
+- **The leakage mismatch term is still 50 fA.** The switch junctions on the hold nodes leak 67 to 72 fA each at fast_hot (drift bench probes), so 10% of the four is 28 fA. The net of a node is about 5 fA out, the NMOS junction leaking to vss and the PMOS one in from its well.
+- **The drawn hold nodes extract 1.11 pF of wire capacitance each.** The buses and tabs should give about 0.1 pF, so Magic probably counts the top plates over metal3 beside the MIM devices. Both nodes carry it alike (1113.6 and 1112.5 fF), but if it is counted twice the extracted C_H is about 5% high and cal_drift about 5% optimistic. This has not been resolved.
+- **The T-switches fail the centroid check.** They are drawn as mirror twins about the core's centre line, as planned, so the devices on hold_p and hold_n lie 2.2 pitches apart in y. Their junctions are drawn equal (ad 0.1218, pd 1.42 each). The miss is listed in signoff/pending. Cross-placing each pair (hold_p's NMOS beside hold_n's PMOS and the reverse) would bring the centroids together.
+- **Metal3 near the capacitor array broke capm rules.** Metal3 must stay 1.2 to 1.34 um from the MIM bottom plate and capm (capm.2b_a, capm.11), even on vss. The kit's resistor heads already carry mcon and metal1, so an added mcon failed ct.2, and the metal1 gate pads of L = 0.15 devices were below minimum area until widened.
 
 ## Build
 
@@ -78,6 +88,12 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **A mismatch run of the loop benches ran the nominal point only.** `--samples 20` applies to rows that have samples, and the locked loop rows have none. The review configuration signoff/review/heron_review.toml adds loop rows with 20 samples and the four crossings of the specification's ranges, outside CI.
 
 ## Model and records
+
+- **The model drifted the wrong way where device leakage matters.** The fit took the current that a holding source feeds into a hold node as that node's leakage, but it is what the node's devices draw out. At fast_hot g_leak came out +9.3 fS instead of -21 fS, and the model drifted 19.6 and 22.6 mV against 20.1 and 19.3 mV on transistors. i_leak and g_leak are now the negated fed currents less the stated 50 fA, and the model drifts 20.2 and 19.7 mV.
+- **The model record in CI ran on the tt defaults and could not fail.** The sequencer bench ran it on the model's built-in parameters and dropped its exit status. The model bench now runs the hand-step record at its own corner on the parameters it has just fitted, and fails on a failed check or a record without a repeat. The sequencer bench is Icarus only.
+- **The buf_2 cells cost two thirds of a model record.** The model reads preset and cal as voltages, so its decks drive them straight from the dac_bridge. The 2.5 s record went from 91.0 s (doc/runs/model_record_hand_at_recal.txt) to 27.8 s of CPU at fast_hot (doc/runs/model_record_cost_fast_hot.txt), and the model's calibrate deck from 17.1 to 8.8 s.
+- **The 2 Hz gain alone could not catch a wrong pole.** With f1 ten times too high the model still gave 59.86 dB. The model bench now prints its -3 dB frequency beside the transistor held readout's, 3.7 to 3.9% apart at the three corners. The noise agreement is no independent check, because the model's noise densities are fitted to the same transistor density over the same band.
+- **The reset test was blind to registers.** With one request flag left out of reset every output stayed known, so unknown_outputs was 0. The reset bench now also samples every register of heron_seq, and sequencer_reset counts both (6746 on that copy).
 
 - **The model drifted 10 to 20% less than the transistors.** Its trim was first i_ped·tanh(g_t·vd/i_ped). At the ±2 mV calibrated points (vd near ±0.13 V) tanh has lost 12% of its slope, while the degenerated trim_gm pair has lost about 3%, so a given leakage moved out less. The trim is now x/(1 + x^4)^(1/4) of full steer. The model's 0.5 s drift at tt went from 12.7 and 14.4 mV to 15.0 and 16.8 mV, against 15.2 and 16.3 mV on transistors.
 - **cal_hold does not slew alike in both directions.** Its largest current into hold_p is 0.94 nA raising the pair and 0.47 nA lowering it at tt. A single tanh limit misplaced the power-up transient, so the model takes both limits from the cal_block sweep.
