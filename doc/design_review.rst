@@ -214,6 +214,205 @@ others run in CI through ``signoff run``.
        1.786 s and out then sat within 0.86 mV of vref
        (doc/runs/model_record_hand_at_recal.txt, commit 88861ae).
 
+Fourth review: the built readout
+--------------------------------
+
+With every locked row met and lna_core drawn, three reviewers read the
+circuits, benches, drawn core, model, sequencer, flow and datasheet, each by
+hand with a few short runs of its own (cases 19 to 33). One reviewer then read
+the plan for drawing the rest of the readout as four cores and one macro
+(cases 34 to 38). Work that belongs to a later core is marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 19
+     - The noise bench ran .noise with cal high and each hold node on 1 F to
+       an ideal source, so it measured the calibrating state and cal_ota and
+       cal_hold printed exactly 0.
+     - figure from the wrong state
+     - .noise runs in the held state of the gain bench (cal low, hold nodes
+       on their ties), and the bench prints out - vref on the operating
+       point of the noise run (noise_out_vref_mv). The op inside .noise
+       missed that point at gmin 1e-15, so the noise run ties the hold nodes
+       through 1 kOhm and 1e12 H at gmin 1e-12 (design notes).
+     - noise at three corners (in CI).
+   * - 20
+     - CI calibrated only at zero forced offset, and hold_ms is the
+       sequencer's count, not the loop's settling.
+     - row passes wrongly
+     - Project rows cal_error_offset and cal_settle calibrate with -3 and
+       +3 mV forced. The post script finds when out enters and stays within
+       30 mV of vref and prints settle_ms from the start of CAL and
+       hold_margin_ms to the hold edge, which must be positive.
+     - calibrate at -3 and +3 mV at three corners (in CI).
+   * - 21
+     - The drift bench's 50 fA was set against the net leakage of a hold
+       node, an NMOS junction to vss less a PMOS junction from its well,
+       which cancel in the model and need not in silicon.
+     - margin overstated
+     - The drift bench reads each switch junction's current on hold_p and
+       hold_n from schematic copies of cal_hold that follow the readouts'
+       hold voltages, and fails unless its mismatch term is at least the
+       larger of 50 fA and 10% of their sum.
+     - drift at fast_hot (in CI): junctions of 67 to 72 fA each, so the
+       term stays 50 fA.
+   * - 22
+     - v_mid was 0.98 V at tt, and the headroom bench fixed v_mid at 0.9 V
+       and swept the hold nodes only +/-0.3 V.
+     - margin unverified
+     - bias_gen's v_mid resistor is 892 um long (890 kOhm): v_mid is
+       0.900 V at tt, 0.932 V at slow_cold and 0.835 V at fast_hot. The
+       headroom bench takes v_mid from bias_gen and sweeps hold_p
+       +/-0.35 V about it.
+     - headroom at slow_cold, 1.62 V: 104.6 mV
+       (doc/runs/headroom_slow_cold.txt); trim range at three corners
+       (doc/runs/trim_range_*.txt).
+   * - 23
+     - Size comments disagreed with the devices (array_bias MN2, bias_gen
+       R0, lna R1, subtractor M10, cal_hold M16).
+     - documentation wrong
+     - Every comment in cells/ was read against its device and rewritten
+       from the device's values. res_high_po_0p35 simulates at about
+       1 kOhm per um of length.
+     - reading the cells.
+   * - 24
+     - The model took the current that a holding source feeds into a hold
+       node as that node's leakage, the opposite sign of what the devices
+       draw.
+     - model wrong
+     - i_leak = -(leak_p - leak_n) - 50 fA and g_leak = -slope.
+     - model bench at fast_hot (in CI), model_drift_mv beside drift_mv; a
+       model_fit test with a leak of known sign.
+   * - 25
+     - The model record ran on the model's tt defaults and its exit status
+       was dropped.
+     - check blind
+     - The model bench runs the hand-step record at its own corner on the
+       parameters it has just fitted, and fails on a failed check or on a
+       record without a repeat (cal must rise within 2 ms of quiet's return
+       when quiet fell inside the window). The model decks drive preset and
+       cal from the bridge without buf_2.
+     - model bench at three corners (in CI); record cost
+       (doc/runs/model_record_cost_fast_hot.txt).
+   * - 26
+     - The error budget did not add up: offset read at out_a - out_b, a
+       power sum 10% short, rejection rows on another reference.
+     - figures inconsistent
+     - The offset is read at out and divided by the held DC gain measured on
+       each seed (972 to 1002), with mismatch on one block at a time, so
+       the subtractor counts (26 uV sigma). The blocks' shares
+       cov(block, total)/var(total) add up to 1, and each seed's sum of
+       blocks meets the all-blocks offset within about 10 uV; the power sum
+       (444 uV at tt) stays 9% under the all-blocks sigma (489 uV) through
+       correlation over 20 seeds. The supply paths are phasors at the vdd
+       pin, one for each block's supply and one for iref, and budget.tcl
+       fails unless they sum to the whole-supply figure within 0.2%.
+     - make budget (doc/runs/budget.md, offset_budget.txt,
+       psrr_budget.txt, noise_budget.txt).
+   * - 27
+     - model_agreement compares only the 2 Hz gain, which a pole ten times
+       off cannot move.
+     - check weak
+     - The model bench prints the model's -3 dB frequency beside the
+       transistor held readout's, held by the project row model_bandwidth
+       (at most 10%). The noise agreement follows from the fit and is no
+       independent check.
+     - model bench at three corners (in CI).
+   * - 28
+     - The reset test was blind to internal flags.
+     - check blind
+     - The reset bench also counts unknown registers of heron_seq (state,
+       counters, request flags, synchronisers) in sequencer_reset.
+     - sequencer_reset (in CI).
+   * - 29
+     - Nothing checked the common-centroid patterns, and a slip in a
+       placement list still passes LVS.
+     - check missing
+     - scripts/centroid.tcl extracts each drawn core flat in Magic, forms
+       the matched groups by their terminal nets (meas/centroid.tcl) and
+       fails unless each group's centroids coincide within 0.1 unit pitch.
+       It found R1a and R1b 1.04 pitch apart in lna_fb, whose pattern was
+       then changed. The planted slip tests/faults/lna_pattern_slip.patch
+       swaps one row of the pair pattern, which LVS passes and the check
+       fails.
+     - make centroid and tests/centroid.test (in CI).
+   * - 30
+     - The pair wells of lna_core have no vss substrate ring and the
+       resistors no guard ring.
+     - rejection at risk
+     - Later, with the macro.
+     - not run yet.
+   * - 31
+     - Loop stability was shown only on the schematic with estimated inner
+       loads.
+     - check missing
+     - lna_core_loop is lna_core drawn by the same script with its out
+       wires cut between follower and string, and lna_loop_core breaks
+       both loops there on its extraction. lna_loop's inner loads are the
+       extracted values.
+     - lna_loop_core at three corners (in CI, project row
+       lna_stability_core).
+   * - 32
+     - A pair's two gate buses lie on different layers.
+     - matching
+     - Later, with the macro.
+     - not run yet.
+   * - 33
+     - The rejection budget ran without mismatch.
+     - budget blind
+     - The rejection budget also runs 20 seeds at each corner with each
+       block's mismatch alone. At slow_cold, seed 18 (69.8 dB with every
+       block), lna_core's mismatch alone gives 73.6 dB and array_bias's
+       91.6 dB: the ripple comes in through the bias currents of array_bias
+       and bias_gen and the LNA pair mismatch turns it differential.
+     - make budget (doc/runs/budget.md, psrr_budget.txt).
+   * - 34
+     - LVS fails on an ideal element, and the undrawn leaves held 27
+       estimated wire loads.
+     - sign-off blocked
+     - cal_ota, cal_hold, trim_gm and the top netlist's cal nets lost their
+       loads; cal_loop takes them from benches/lib/cal_loads.spice. One
+       capacitor unit (50 x 50 um, four a capacitor) in schematic and
+       layout.
+     - cal_core LVS (in CI).
+   * - 35
+     - Once the macro has a layout, a fault patched into the top netlist no
+       longer reaches a simulation.
+     - check lost
+     - Later, with the macro. Until then cal_ota_inputs_swapped swaps out
+       and vref at the cal_core instance of the top netlist.
+     - faults of heron (in CI).
+   * - 36
+     - CI grows past 30 minutes with more configurations and larger
+       extractions.
+     - CI budget
+     - The configurations run side by side, and the readout and drift
+       benches (and so cal_drift) stop clk 10 ms after the hold edge.
+     - readout at tt with the clock stopped and running to the end: the
+       same figures, 458 against 739 s of CPU
+       (doc/runs/readout_tt.txt, readout_clock_running_tt.txt).
+   * - 37
+     - The 1 MHz arithmetic was wrong and the macro area collides with a
+       dummy ring round 40 pF.
+     - plan wrong
+     - Later, with sub_core. The hold capacitors are one interleaved
+       pattern with narrow dummy strips.
+     - not run yet.
+   * - 38
+     - cal_drift closed the loop through an ideal amplifier, and the
+       capacitors are 17.8 pF at fast_hot.
+     - bench unreal
+     - cal_drift is the drift deck itself, run in cal_core's configuration
+       with cal_core extracted and every other block on its schematic.
+     - cal_drift at fast_hot (in CI).
+
 Crossings and loop mismatch
 ---------------------------
 

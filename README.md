@@ -62,15 +62,33 @@ The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 6
 
 ![out against time at tt](doc/img/readout_tt.png)
 
-## Drawn core
+## Drawn cores
 
-lna_core holds both LNAs and the shared feedback string. It is drawn by layout/lna_core.tcl, which places the amplifier of layout/lna.tcl twice, LNA B mirrored about the vertical centre line, and the string of layout/lna_fb.tcl on that line. The core is 287 x 226.7 um (65,063 um2, the same CI run).
+Two of the four cores are drawn: lna_core and cal_core. Each is a set of Magic Tcl scripts in layout/ that place the kit's device generators and draw every wire by hand, and each has its own configuration (signoff/lna_core.toml, signoff/cal_core.toml) with zero DRC errors, an LVS match and one row on the extracted core alone. bias_core, sub_core and the macro that places all four are not drawn yet and stand in signoff/pending.
+
+A project check, `make centroid`, flattens and extracts each core in Magic and fails unless every matched group shares its centroid within a tenth of its unit pitch. A group that misses stands in signoff/pending as `centroid:CORE:GROUP` and is printed as a miss.
+
+### lna_core
+
+lna_core holds both LNAs and the shared feedback string. It is drawn by layout/lna_core.tcl, which places the amplifier of layout/lna.tcl twice, LNA B mirrored about the vertical centre line, and the string of layout/lna_fb.tcl on that line. The core is 287 x 226.7 um (65,063 um2).
 
 - Each input pair is four segments a device (28.75/19 um) in a common-centroid array inside its own n-well, tied to the tail, with a dummy at both ends of each column and a guard ring. The mirror loads and their degeneration resistors follow the same pattern. The arrays stand as two columns of four (A B B A beside B A A B), because a row of six L = 19 segments leaves no room for the outer column.
-- The string keeps the unit size of the schematic. R2's two units sit at its centre, R1a and R1b alternate outwards, and two dummies end each side, so R1a + R1b and R2 share one centroid.
+- The string keeps the unit size of the schematic. R2's two units sit at its centre with two dummies at each end. R1a takes the sides L L R L R for its first five slots and then L R R L in groups of four, and R1b is the mirror image, so R1a, R1b and R2 share one centroid (0.02 pitch between R1a and R1b).
 - The Miller capacitor, the gain stage and the follower sit on the outer side of each amplifier, away from the pairs, and no wire crosses an input gate.
+- layout/lna_core_loop.tcl draws the same core with its two out wires cut between follower and string, as the cell lna_core_loop, so that the bench lna_loop_core can break both loops on the extraction.
 
 ![lna_core layout](doc/img/lna_core_layout.png)
+
+### cal_core
+
+cal_core holds cal_ota, cal_hold with both 20 pF hold capacitors, and trim_gm. It is drawn by layout/cal_core.tcl from the leaf scripts layout/cal_ota.tcl, layout/cal_hold.tcl and layout/trim_gm.tcl. The core is 530 x 119.4 um (63,311 um2).
+
+- Each hold capacitor is four 50 x 50 um cap_mim_m3_1 units, interleaved with the other's in one row (A B B A B A A B) between two 4 um dummy strips. The hold node is the top plate on metal4, the bottom plate is vss, and nothing is drawn under the array.
+- hold_p and hold_n run on metal4 buses between vss shields over a vss metal3 sheet; preset and cal never cross them. Their extracted wiring is 1113.6 and 1112.5 fF.
+- The two T-switches are mirror twins about the core's centre line in one n-well, with equal junctions on the hold nodes (ad 0.1218 um2, pd 1.42 um), each under vss metal3. Being mirror twins, they miss the centroid check by 2.2 pitches, which signoff/pending lists.
+- trim_gm's pair is A B B A with dummies, its three tails share one centroid in a row of fifteen slots, and cal_hold's output mirrors and class-AB pair and cal_ota's pair are interleaved the same way. fix_a and fix_b leave as parallel metal3 lines of equal length.
+
+![cal_core layout](doc/img/cal_core_layout.png)
 
 ## Commands
 
@@ -79,7 +97,7 @@ lna_core holds both LNAs and the shared feedback string. It is drawn by layout/l
 | `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer, the model and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
 | `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 20 minutes on 8 cores |
 
-`make layout` writes build/layout/lna_core.mag and .gds in a few seconds, and `make layout-png` redraws doc/img/lna_core_layout.png from it. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners) in about 10 minutes. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, about 100 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
+`make layout` writes the .mag and .gds files of lna_core, lna_core_loop and cal_core into build/layout in a few seconds, and `make layout-png` redraws the two layout pictures from them. `make centroid` runs the centroid check on both drawn cores. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners, rejection with mismatch on one block at a time over 20 seeds) in about 7 minutes on 8 cores. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, about 100 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
 
 ## Ports
 
