@@ -141,7 +141,7 @@ proc model_deck::simulate {rundir} {
     set done [file join $rundir run.status]
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
         file delete $done
-        set shell [exec sh -c "cd '$rundir' && ngspice -b run.sp >run.log 2>&1; echo \$? >run.status" &]
+        set shell [exec sh -c "cd '$rundir' && ngspice -b run.sp >run.log 2>run.err; echo \$? >run.status" &]
         set last -1
         set still 0
         while {![file exists $done] && $still < $stall_seconds} {
@@ -221,10 +221,15 @@ proc model_deck::run {deck rundir options} {
     puts $channel $body
     close $channel
 
+    # ngspice's notes go to stderr and can land inside a printed figure's line,
+    # so the figures are read from stdout alone and both are searched for errors
     set log [file join $rundir run.log]
     set status [simulate $rundir]
     set channel [open $log r]
     set output [read $channel]
+    close $channel
+    set channel [open [file join $rundir run.err] r]
+    append output \n [read $channel]
     close $channel
     if {$status} {
         return -code error -errorinfo $output "model_deck: ngspice failed in $rundir\n$output"
