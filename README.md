@@ -21,42 +21,45 @@ The datasheet, doc/datasheet.md, gives the ports, operating conditions, electric
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a fresh clone of commit 18a37cd with an empty HOME (2026-12-23, 1127 s on 8 cores, in a folder with capitals in its path), which ran `signoff run` on signoff/heron.toml and signoff/lna_core.toml. The view is the netlist that the row's bench simulated. "extracted" means that the two LNAs and their feedback string are the drawn lna_core, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics with estimated inner wire loads. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
+Every figure below is from one run of `.ci/run` in a fresh clone of commit d04a66a with an empty HOME and a read-only copy of the shared folder beside it (2026-12-23, 1749 s on 8 cores beside the session's own runs), which ran `signoff run` on signoff/heron.toml, signoff/lna_core.toml and signoff/cal_core.toml side by side. The view is the netlist that the row's bench simulated. "both extracted" means that lna_core and cal_core are the drawn cores, extracted by Magic with wiring capacitance, and bias_gen, array_bias, the subtractor and sub_fb are schematics with estimated wire loads, so signoff reports these rows as met on the schematic. The loop benches lna_loop, sub_loop and cal_loop need a break in the loop, so they run the leaves' schematics with inner loads from bench include files; lna_loop_core breaks both LNA loops on the extracted core instead. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
-| function_typical: held chopped gain from power-up | 59 to 61 dB | 59.92 dB | tt | extracted | met |
-| function: the same at every corner | 59 to 61 dB | 59.86 dB | fast_hot | extracted | met |
-| gain: differential gain, 0.5 to 5 Hz | 59 to 61 dB | 59.86 dB | fast_hot | extracted | met |
-| noise: input-referred, 0.5 to 5 Hz, from .noise | at most 3 uV | 0.93 uV | fast_hot | extracted | met |
-| noise_stretch | at most 1.5 uV | 0.85 uV | tt | extracted | met (stretch) |
-| psrr: input-referred at 1 kHz | at least 60 dB | 105.0 dB | slow_cold | extracted | met |
-| psrr_mismatch | at least 60 dB | 69.8 dB | slow_cold, seed 18 | extracted | met |
-| psrr_1meg_stretch | at least 40 dB | 19.8 dB | slow_cold | extracted | missed, stretch (printed, gates nothing) |
-| cal_error: out from vref after the switches open | at most 30 mV | 0.29 mV | slow_cold | extracted | met |
-| cal_error_mismatch | at most 30 mV | 6.15 mV | fast_hot, seed 14 | extracted | met |
-| offset_precal: offset before calibration, sigma | none | 0.48 mV | tt, 20 seeds | extracted | measured |
-| hold_time: calibration held after reset release | at most 150 ms | 70.3 ms | tt | extracted | met |
-| drift: out over 0.5 s of hold, +2 and -2 mV of offset, 50 fA of leakage mismatch | at most 60 mV | 20.4 mV | fast_hot | extracted | met |
-| supply_current: without arrays and reference | at most 40 uA | 20.2 uA | tt | extracted | met |
-| lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 55.9 deg | fast_hot, common mode | schematic | met |
+| function_typical: held chopped gain from power-up | 59 to 61 dB | 59.92 dB | tt | both extracted | met |
+| function: the same at every corner | 59 to 61 dB | 59.86 dB | fast_hot | both extracted | met |
+| gain: differential gain, 0.5 to 5 Hz | 59 to 61 dB | 59.86 dB | fast_hot | both extracted | met |
+| noise: input-referred, 0.5 to 5 Hz, from .noise in the held state | at most 3 uV | 0.93 uV | fast_hot | both extracted | met |
+| noise_stretch | at most 1.5 uV | 0.85 uV | tt | both extracted | met (stretch) |
+| psrr: input-referred at 1 kHz | at least 60 dB | 117.0 dB | fast_hot | both extracted | met |
+| psrr_mismatch | at least 60 dB | 70.1 dB | slow_cold, seed 18 | both extracted | met |
+| psrr_1meg_stretch | at least 40 dB | 19.65 dB | slow_cold | both extracted | missed, stretch (listed in signoff/pending) |
+| cal_error: out from vref after the switches open | at most 30 mV | 0.24 mV | slow_cold | both extracted | met |
+| cal_error_mismatch | at most 30 mV | 4.82 mV | fast_hot, seed 14 | both extracted | met |
+| cal_error_offset: the same with -3 and +3 mV forced | at most 30 mV | 0.48 mV | slow_cold, -3 mV | both extracted | met |
+| cal_settle: from out within 30 mV of vref to the hold edge, -3 and +3 mV | at least 0 ms | 54.1 ms | slow_cold, -3 mV | both extracted | met |
+| offset_precal: offset before calibration, sigma | none | 0.44 mV | tt, 20 seeds | both extracted | measured |
+| hold_time: calibration held after reset release | at most 150 ms | 70.3 ms | tt | both extracted | met |
+| drift: out over 0.5 s of hold, +2 and -2 mV, leakage term checked against the junctions | at most 60 mV | 18.96 mV | fast_hot | both extracted | met |
+| supply_current: without arrays and reference | at most 40 uA | 20.15 uA | tt | both extracted | met |
+| lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 51.7 deg | fast_hot, common mode | schematic, extracted loads | met |
+| lna_stability_core: the same, broken on the extracted core | at least 45 deg | 54.4 deg | fast_hot, common mode | extracted | met |
 | subtractor_stability | at least 45 deg | 77.1 deg | fast_hot | schematic | met |
-| cal_loop_stability: at the calibrated point | at least 45 deg | 64.5 deg | fast_hot | schematic | met |
-| model_agreement: model against transistors, held gain at 2 Hz | at most 0.3 dB | 0.0055 dB | fast_hot | model, extracted | met |
-| model_gain: the model's held gain at 2 Hz | 59 to 61 dB | 59.86 dB | fast_hot | model | met |
-| sequencer_bench: failed checks, Icarus bench and model record in d_cosim | 0 | 0 | | RTL, model | met |
-| sequencer_reset: unknown outputs after reset in Icarus | 0 | 0 | | RTL | met |
+| cal_loop_stability: at the calibrated point | at least 45 deg | 64.6 deg | fast_hot | schematic | met |
+| model_agreement, model_gain, model_bandwidth | at most 0.3 dB; 59 to 61 dB; at most 10% | not measured in this run | | model | see below |
+| sequencer_bench: failed checks of the Icarus bench | 0 | 0 | | RTL | met |
+| sequencer_reset: unknown outputs and registers after reset in Icarus | 0 | 0 | | RTL | met |
 | flow_violations: routing, antenna and DRC after the stock flow | 0 | 0 | | routed block | met |
 | flow_slack_slow: worst setup or hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | 0.627 ns | | routed block | met |
 | flow_slack_fast: the same, ff -40 C 1.95 V | at least 0 ns | 0.157 ns | | routed block | met |
-| core_noise: the drawn core alone, input-referred, from .noise | at most 3 uV | 0.67 uV | fast_hot | extracted | met |
-| lna_core DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | 0 errors, match | | drawn | met |
+| core_noise: lna_core alone, input-referred, from .noise | at most 3 uV | 0.67 uV | fast_hot | extracted | met |
+| cal_drift: the drift deck on cal_core's configuration | at most 60 mV | 18.95 mV | fast_hot | cal_core extracted, the rest schematic | met on the schematic of the undrawn blocks (listed in signoff/pending) |
+| lna_core and cal_core DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | 0 errors, match | | drawn | met |
 
-Both configurations end SIGNOFF PASS. The four planted faults are caught: cal_ota's inputs swapped in the top level by cal_error (884 mV at fast_hot), one of R2's two units left out of lna_fb by model_gain (65.84 dB, since the model takes its LNA gain from the lna and lna_fb schematics), a recalibration that ignores quiet by sequencer_bench (23 failed checks), and one input-pair segment with its gate on inp by lna_core's LVS.
+lna_core ended SIGNOFF PASS. cal_core ended FAIL in that run only on cal_drift, which signoff cannot sign off while the other blocks are schematics, and which now stands in signoff/pending. heron failed there on the model bench: a note that ngspice wrote to stderr on the extracted cal_core landed inside a printed figure, so the model rows gave no value and the lna_fb_r2_half fault could not be judged. Commit b92925b reads the figures from stdout alone; `signoff sim signoff/heron.toml model --corner tt` then gave model_agreement 0.0027 dB, model_gain 59.91 dB and model_bandwidth 3.9%, with the hand-step record at 0 failed checks. The other two planted faults were caught: out and vref swapped at the cal_core instance by cal_error (884 mV at fast_hot), and a recalibration that ignores quiet by sequencer_bench (23 failed checks). lna_core's LVS caught its fault, and the centroid check catches a slip of the pair pattern in a tcltest.
 
-Other figures of the same run: the model's 0.5 s drift after calibration at +2 and -2 mV is 19.6 and 22.6 mV at fast_hot against the drift bench's 19.9 and 20.4 mV on transistors, the readout bench took 832 to 856 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending), and tcltest ran 136 cases with no failure. Earlier runs of commits f7fd0f9 and 2303d11 gave the same figure for every row in 1220 and 950 s. The error budget by block, the longest safe recalibration interval against temperature and the model's parameters at each corner are in the datasheet.
+Other figures of the same run: tcltest ran 186 cases with no failure, the centroid check passed ten of eleven groups (cal_core's T-switches are mirror twins, 2.2 pitches apart, listed in signoff/pending), and the readout bench took 977 to 1008 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). The error budget by block, the longest safe recalibration interval against temperature and the model's parameters are in the datasheet.
 
-What is not met stays in signoff/pending, which `make test` prints: only the readout bench's CPU budget.
+What is not met stays in signoff/pending, which `make test` prints: the readout bench's CPU budget, the 1 MHz stretch row, cal_drift on undrawn neighbours, the T-switches' centroid, and bias_core, sub_core and the macro, which are not drawn yet.
 
 The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 60 uV chop from 0.1 to 1.1 s, and the slower hand-motion pulse from 1.6 s (the CI run of commit 06dc082; the power-up sequence is the same with interval 0).
 
@@ -95,7 +98,7 @@ cal_core holds cal_ota, cal_hold with both 20 pF hold capacitors, and trim_gm. I
 | command | what it does |
 |---|---|
 | `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer, the model and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
-| `make test` | checks the tools, builds everything, runs the tcltest suites, runs `signoff run` on each configuration in signoff/, and prints signoff/pending; about 20 minutes on 8 cores |
+| `make test` | checks the tools, builds everything, runs the tcltest suites and the centroid check, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending; about 30 minutes on 8 cores |
 
 `make layout` writes the .mag and .gds files of lna_core, lna_core_loop and cal_core into build/layout in a few seconds, and `make layout-png` redraws the two layout pictures from them. `make centroid` runs the centroid check on both drawn cores. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners, rejection with mismatch on one block at a time over 20 seeds) in about 7 minutes on 8 cores. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, about 100 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
 
