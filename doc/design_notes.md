@@ -93,6 +93,7 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **The model record in CI ran on the tt defaults and could not fail.** The sequencer bench ran it on the model's built-in parameters and dropped its exit status. The model bench now runs the hand-step record at its own corner on the parameters it has just fitted, and fails on a failed check or a record without a repeat. The sequencer bench is Icarus only.
 - **The buf_2 cells cost two thirds of a model record.** The model reads preset and cal as voltages, so its decks drive them straight from the dac_bridge. The 2.5 s record went from 91.0 s (doc/runs/model_record_hand_at_recal.txt) to 27.8 s of CPU at fast_hot (doc/runs/model_record_cost_fast_hot.txt), and the model's calibrate deck from 17.1 to 8.8 s.
 - **The 2 Hz gain alone could not catch a wrong pole.** With f1 ten times too high the model still gave 59.86 dB. The model bench now prints its -3 dB frequency beside the transistor held readout's, 3.7 to 3.9% apart at the three corners. The noise agreement is no independent check, because the model's noise densities are fitted to the same transistor density over the same band.
+- **The model bench failed on the extracted cal_core.** ngspice wrote both streams into one log, and on the extracted core its operating points print "Note: Starting dynamic gmin stepping" on stderr, which landed inside a figure's line (leak_p_2 = 3.9Note: ...), so every model row gave no value in the CI run of d04a66a. model_deck now keeps stdout in run.log and stderr in run.err, reads figures from the first and searches both for errors.
 - **The reset test was blind to registers.** With one request flag left out of reset every output stayed known, so unknown_outputs was 0. The reset bench now also samples every register of heron_seq, and sequencer_reset counts both (6746 on that copy).
 
 - **The model drifted 10 to 20% less than the transistors.** Its trim was first i_ped·tanh(g_t·vd/i_ped). At the ±2 mV calibrated points (vd near ±0.13 V) tanh has lost 12% of its slope, while the degenerated trim_gm pair has lost about 3%, so a given leakage moved out less. The trim is now x/(1 + x^4)^(1/4) of full steer. The model's 0.5 s drift at tt went from 12.7 and 14.4 mV to 15.0 and 16.8 mV, against 15.2 and 16.3 mV on transistors.
