@@ -47,29 +47,29 @@ set string_groups {
 # Two columns at 23 um and rows at 31 um, so a mix-up of the axes or their
 # pitches gives 0.37 or 0.68 pitch, not 0.5.
 test common {A B B A beside B A A B shares one centroid, dummies left out} -body {
-    lines $pair centroid_common.ext
+    lines $pair centroid_common_ext.txt
 } -result {{test pair: 0.000 pitch (x +0.000 of 23.000 um, y +0.000 of 31.000 um, units 4/4) met}}
 
 test slip-x {one row swapped moves the second member half a column to the left} -body {
-    list [figure $pair centroid_slip_x.ext pair x] [figure $pair centroid_slip_x.ext pair y] \
-        [figure $pair centroid_slip_x.ext pair offset]
+    list [figure $pair centroid_slip_x_ext.txt pair x] [figure $pair centroid_slip_x_ext.txt pair y] \
+        [figure $pair centroid_slip_x_ext.txt pair offset]
 } -result {-0.500 0.000 0.500}
 
 test slip-x-swapped {members in the other order flip the sign only} -body {
-    list [figure $pair_swapped centroid_slip_x.ext pair x] [figure $pair_swapped centroid_slip_x.ext pair offset]
+    list [figure $pair_swapped centroid_slip_x_ext.txt pair x] [figure $pair_swapped centroid_slip_x_ext.txt pair offset]
 } -result {0.500 0.500}
 
 test slip-y {one column read A B A B moves the second member half a row up} -body {
-    list [figure $pair centroid_slip_y.ext pair x] [figure $pair centroid_slip_y.ext pair y] \
-        [figure $pair centroid_slip_y.ext pair offset]
+    list [figure $pair centroid_slip_y_ext.txt pair x] [figure $pair centroid_slip_y_ext.txt pair y] \
+        [figure $pair centroid_slip_y_ext.txt pair offset]
 } -result {0.000 0.500 0.500}
 
 test slip-y-swapped {members in the other order flip the sign only} -body {
-    list [figure $pair_swapped centroid_slip_y.ext pair y] [figure $pair_swapped centroid_slip_y.ext pair offset]
+    list [figure $pair_swapped centroid_slip_y_ext.txt pair y] [figure $pair_swapped centroid_slip_y_ext.txt pair offset]
 } -result {-0.500 0.500}
 
 test slip-fails {half a pitch fails the group with its figure} -body {
-    lines $pair centroid_slip_x.ext
+    lines $pair centroid_slip_x_ext.txt
 } -result {{test pair: 0.500 pitch (x -0.500 of 23.000 um, y +0.000 of 31.000 um, units 4/4) FAILED, over 0.1 pitch}}
 
 test pitch-snap {coordinates within 50 nm are one column} -body {
@@ -80,21 +80,21 @@ test pitch-snap {coordinates within 50 nm are one column} -body {
 # R2 (L0, R0) in the middle, R1a from out_a through L1 and R2 to fb_a, R1b the
 # mirror image, dummies at both ends; fb_a and fb_b are flattened labels.
 test chain-r1a-r1b {mirror-image chains one slot off each side are one pitch apart} -body {
-    list [figure $string_groups centroid_string.ext r1a_r1b x] [figure $string_groups centroid_string.ext r1a_r1b offset]
+    list [figure $string_groups centroid_string_ext.txt r1a_r1b x] [figure $string_groups centroid_string_ext.txt r1a_r1b offset]
 } -result {-1.000 1.000}
 
 test chain-r1-r2 {R1 and R2 share their centroid} -body {
-    list [figure $string_groups centroid_string.ext r1_r2 offset] \
-        [dict get [lindex [centroid::check_file test $string_groups [case centroid_string.ext]] 1 3] units]
+    list [figure $string_groups centroid_string_ext.txt r1_r2 offset] \
+        [dict get [lindex [centroid::check_file test $string_groups [case centroid_string_ext.txt]] 1 3] units]
 } -result {0.000 {4 2}}
 
 test verdicts-each-group {a failed group does not hide a met one, in either order} -body {
     set reversed [dict create r1_r2 [dict get $string_groups r1_r2] r1a_r1b [dict get $string_groups r1a_r1b]]
-    list [verdicts $string_groups centroid_string.ext] [verdicts $reversed centroid_string.ext]
+    list [verdicts $string_groups centroid_string_ext.txt] [verdicts $reversed centroid_string_ext.txt]
 } -result {{r1a_r1b failed r1_r2 met} {r1_r2 met r1a_r1b failed}}
 
 test chain-split {the string splits into three chains, which is not a pair} -body {
-    lines {chains {select {model *res_high_po_0p69} split chain}} centroid_string.ext
+    lines {chains {select {model *res_high_po_0p69} split chain}} centroid_string_ext.txt
 } -result {{test chains: FAILED, found 3 members, not 2}}
 
 # TABLE OF CAL_CORE
@@ -103,7 +103,7 @@ test chain-split {the string splits into three chains, which is not a pair} -bod
 test cal-core-table {the cal_core groups find their members by net name} -body {
     set groups [dict get $centroid::cores cal_core groups]
     set out {}
-    foreach result [centroid::check test $groups [text::slurp [case centroid_cal_rows.ext] test]] {
+    foreach result [centroid::check test $groups [text::slurp [case centroid_cal_rows_ext.txt] test]] {
         lappend out [lindex $result 0] [lindex $result 1] [format %.3f [dict get [lindex $result 3] x]] \
             [dict get [lindex $result 3] units]
     }
@@ -112,27 +112,27 @@ test cal-core-table {the cal_core groups find their members by net name} -body {
 
 # FAILURES
 test missing-net {a net that is not in the extraction fails its group} -body {
-    lines {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate in_x}}}} centroid_common.ext
+    lines {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate in_x}}}} centroid_common_ext.txt
 } -result {{test pair: FAILED, no net in_x in the extraction}}
 
 test empty-member {a member without devices fails its group} -body {
-    lines {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate out_p}}}} centroid_common.ext
+    lines {pair {select {model *pfet_01v8_lvt} members {{gate in_p} {gate out_p}}}} centroid_common_ext.txt
 } -match glob -result {{test pair: FAILED, no device matches member*}}
 
 test missing-file {a missing extraction fails} -body {
-    centroid::check_file test $pair [case centroid_no_such_file.ext]
+    centroid::check_file test $pair [case centroid_no_such_file_ext.txt]
 } -returnCodes error -match glob -result {centroid: cannot read*}
 
 test garbled {a word in place of a position fails} -body {
-    centroid::check_file test $pair [case centroid_garbled.ext]
+    centroid::check_file test $pair [case centroid_garbled_ext.txt]
 } -returnCodes error -match glob -result {*line 19 has a device position that is not a number*}
 
 test cut {a device line cut short fails} -body {
-    centroid::check_file test $pair [case centroid_cut.ext]
+    centroid::check_file test $pair [case centroid_cut_ext.txt]
 } -returnCodes error -match glob -result {*has a device whose terminals cannot be read*}
 
 test no-devices {an extraction without devices fails} -body {
-    centroid::check_file test $pair [case centroid_no_devices.ext]
+    centroid::check_file test $pair [case centroid_no_devices_ext.txt]
 } -returnCodes error -match glob -result {*has no devices}
 
 test not-flat {a subcell use fails, since its devices would be left out} -body {
