@@ -336,7 +336,7 @@ the plan for drawing the rest of the readout as four cores and one macro
        placement list still passes LVS.
      - check missing
      - scripts/centroid.tcl extracts each drawn core flat in Magic, forms
-       the matched groups by their terminal nets (meas/centroid.tcl) and
+       the matched groups by their terminal nets (meas/centroid_groups.tcl) and
        fails unless each group's centroids coincide within 0.1 unit pitch.
        It found R1a and R1b 1.04 pitch apart in lna_fb, whose pattern was
        then changed. The planted slip tests/faults/lna_pattern_slip.patch

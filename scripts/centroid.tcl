@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. meas centroid.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas centroid_groups.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh scripts/centroid.tcl ?-root DIR? ?-work DIR? ?CORE ...?"

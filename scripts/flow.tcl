@@ -1,6 +1,6 @@
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root meas flow.tcl]
+source [file join $root meas flow_reports.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"

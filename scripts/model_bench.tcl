@@ -97,7 +97,7 @@ foreach {key value} $parameters {
 # MODEL RUNS
 set card [dict create params [file join $rundir model_params.spice]]
 set held [run_deck benches/model/held.sp {model_gain_2hz_db model_bw_khz model_noise_uv} $card]
-set calibration [run_deck benches/model/calibrate.sp {model_cal_error_mv model_drift_mv} $card]
+set calibration [run_deck benches/model/model_calibrate.sp {model_cal_error_mv model_drift_mv} $card]
 
 set readout_db [expr {20 * log10($readout_gain_2hz)}]
 set model_db [dict get $held model_gain_2hz_db]

@@ -5,7 +5,7 @@
 # usage: tclsh scripts/model_records.tcl OUTDIR ?--params FILE? ?--corner NAME? ?--work DIR? ?--plot PNG? ?NAME ...?
 source [file join [file dirname [info script]] model_deck.tcl]
 source [file join [file dirname [info script]] .. meas runlog.tcl]
-source [file join [file dirname [info script]] .. meas record.tcl]
+source [file join [file dirname [info script]] .. meas record_checks.tcl]
 
 namespace eval model_records {
     variable clock_period 244.140625e-6
@@ -208,7 +208,7 @@ proc model_records::main {argv} {
             lappend deck_command --params $params
         }
         set wave [file join $rundir record_wave.txt]
-        set check_command [list tclsh meas/record.tcl $wave $interval --rails {*}[rails $params]]
+        set check_command [list tclsh meas/record_checks.tcl $wave $interval --rails {*}[rails $params]]
         puts "run $name: $deck_command"
 
         set status ok

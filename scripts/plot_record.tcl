@@ -1,7 +1,7 @@
 # Plots a model record from its wrdata file with gnuplot: out from vref above,
 # cal, ready and quiet below
 # usage: tclsh scripts/plot_record.tcl WAVE.txt OUT.png TITLE
-source [file join [file dirname [info script]] .. meas record.tcl]
+source [file join [file dirname [info script]] .. meas record_checks.tcl]
 
 lassign $argv wave_path png_path title
 if {$title eq ""} {

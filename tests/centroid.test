@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set project [file dirname $here]
-source [file join $project meas centroid.tcl]
+source [file join $project meas centroid_groups.tcl]
 
 proc case {name} {
     return [file join $::cases $name]

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-source [file join $here .. meas flow.tcl]
+source [file join $here .. meas flow_reports.tcl]
 
 proc case {name} {
     return [file join $::cases $name]

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-source [file join $here .. meas record.tcl]
+source [file join $here .. meas record_checks.tcl]
 
 # Rows of a case with one value replaced at a time; the columns after time
 # are out vref cal preset ready quiet input.

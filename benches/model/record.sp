@@ -8,7 +8,7 @@
 .include record_stimulus.spice
 .include benches/lib/tmos.spice
 .include benches/lib/sources.spice
-.include benches/model/sequencer.spice
+.include benches/model/sequencer_direct.spice
 
 .param interval=7
 .csparam t_stop_run={t_stop}

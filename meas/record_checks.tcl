@@ -1,5 +1,5 @@
 # Checks of a long model record: output range, recalibration starts and ready
-# usage: tclsh meas/record.tcl WAVE INTERVAL ?--rails LOW HIGH?
+# usage: tclsh meas/record_checks.tcl WAVE INTERVAL ?--rails LOW HIGH?
 package require Tcl 8.6
 source [file join [file dirname [info script]] text.tcl]
 
@@ -322,12 +322,12 @@ proc record::main {argv} {
     lassign $argv path interval
     set rest [lrange $argv 2 end]
     if {$path eq "" || $interval eq ""} {
-        puts stderr "usage: record.tcl WAVE INTERVAL ?--rails LOW HIGH?"
+        puts stderr "usage: record_checks.tcl WAVE INTERVAL ?--rails LOW HIGH?"
         exit 2
     }
     if {[llength $rest] > 0} {
         if {[lindex $rest 0] ne "--rails" || [llength $rest] != 3} {
-            puts stderr "usage: record.tcl WAVE INTERVAL ?--rails LOW HIGH?"
+            puts stderr "usage: record_checks.tcl WAVE INTERVAL ?--rails LOW HIGH?"
             exit 2
         }
         set rails [lrange $rest 1 2]

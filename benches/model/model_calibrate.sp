@@ -5,7 +5,7 @@
 .include model_params.spice
 .include benches/lib/tmos.spice
 .include benches/lib/sources.spice
-.include benches/model/sequencer.spice
+.include benches/model/sequencer_direct.spice
 .include benches/lib/power_up_supply.spice
 
 * POWER-UP SEQUENCER, quiet and interval low
