@@ -1,4 +1,4 @@
-CELLS := lna_core lna_core_loop cal_core lna lna_fb subtractor sub_fb cal_ota cal_hold trim_gm array_bias bias_gen
+CELLS := lna_core lna_core_loop cal_core lna lna_fb subtractor sub_fb cal_ota cal_hold trim_gm array_bias bias_ref zone_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)

@@ -16,16 +16,19 @@ xsens_a sens_a 0 0 tmos
 xsens_b sens_b 0 0 tmos
 
 * READOUT
-* Wired as heron_readout, except that cal_hold takes its input from hold_in
-* so that the probe can open the loop at the cal_ota output.
-xbias iref ib_lna_a ib_lna_b ib_sub ib_ota ib_hold ib_trim ib_array v_mid vdd 0 bias_gen
+* Wired as heron_readout, with shared_core's leg switch, except that cal_hold
+* takes its input from hold_in so that the probe can open the loop at the
+* cal_ota output.
+xbias iref vbp vbc v_mid ib_ota vdd 0 bias_ref
+xlegs vbp vbc ib_lna_a ib_lna_b ib_sub ib_hold ib_trim ib_array vdd 0 zone_bias
 xarray sens_a sens_b ib_array vdd 0 array_bias
 xlna_a sens_a fb_a out_a ib_lna_a vdd 0 lna
 xlna_b sens_b fb_b out_b ib_lna_b vdd 0 lna
 xlna_fb out_a fb_a fb_b out_b 0 lna_fb
 xsub sub_p sub_n out ib_sub vdd 0 subtractor
 xsub_fb out_a out_b sub_n sub_p out vref 0 sub_fb
-xota out vref ota_out ib_ota vdd 0 cal_ota
+xleg ib_ota cal ib_ota_on 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+xota out vref ota_out ib_ota_on vdd 0 cal_ota
 xhold hold_in v_mid preset cal hold_p hold_n ib_hold vdd 0 cal_hold
 xtrim hold_p hold_n sens_a sens_b ib_trim vdd 0 trim_gm
 
@@ -36,7 +39,7 @@ cw_fb_a fb_a 0 10f
 cw_fb_b fb_b 0 10f
 cw_sub_p sub_p 0 10f
 cw_sub_n sub_n 0 10f
-cw_ota_out ota_out 0 10f
+cw_ota_out ota_out 0 20f
 cw_hold_p hold_p 0 15f
 cw_hold_n hold_n 0 15f
 cw_sens_a sens_a 0 30f

@@ -11,11 +11,11 @@ vtemp_b temp_b 0 dc 0
 
 .control
 set num_threads=1
-save v(out) v(vref) v(preset) v(cal) v(xdut.out_a) v(xdut.out_b) v(xdut.hold_p) v(xdut.hold_n) i(vsup) i(v.xsens_a.vamm) i(v.xsens_b.vamm)
+save v(out) v(vref) v(preset) v(cal) v(xdut.xzone.out_a) v(xdut.xzone.out_b) v(xdut.xzone.hold_p) v(xdut.xzone.hold_n) i(vsup) i(v.xsens_a.vamm) i(v.xsens_b.vamm)
 tran 20u 95m 0 50u
 let out_error = v(out) - v(vref)
-let lna_diff = v(xdut.out_a) - v(xdut.out_b)
-let hold_diff = v(xdut.hold_p) - v(xdut.hold_n)
+let lna_diff = v(xdut.xzone.out_a) - v(xdut.xzone.out_b)
+let hold_diff = v(xdut.xzone.hold_p) - v(xdut.xzone.hold_n)
 
 * hold edge after reset release
 meas tran t_cal_fall when v(cal)=0.9 fall=1
@@ -42,13 +42,22 @@ meas tran dhold find hold_diff at=t_to
 let share = 100 * abs(dhold) / 0.35
 echo "hold_share_pct = $&share"
 
-* idle supply current without the arrays
+* supply current in hold, without the arrays
 let t_idle = t_cal_fall + 5m
 meas tran i_sup avg i(vsup) from=t_idle to=t_to
 meas tran i_arr_a avg i(v.xsens_a.vamm) from=t_idle to=t_to
 meas tran i_arr_b avg i(v.xsens_b.vamm) from=t_idle to=t_to
 let supply = (-i_sup - i_arr_a - i_arr_b) * 1e6
 echo "supply_ua = $&supply"
+
+* supply current in CAL, with cal_ota's leg switched in
+let t_cal_from = t_pre_fall + 20m
+let t_cal_to = t_cal_fall - 1m
+meas tran i_sup_cal avg i(vsup) from=t_cal_from to=t_cal_to
+meas tran i_arr_a_cal avg i(v.xsens_a.vamm) from=t_cal_from to=t_cal_to
+meas tran i_arr_b_cal avg i(v.xsens_b.vamm) from=t_cal_from to=t_cal_to
+let supply_cal = (-i_sup_cal - i_arr_a_cal - i_arr_b_cal) * 1e6
+echo "supply_cal_ua = $&supply_cal"
 
 * output during calibration, zero outside it, for the crossing count and the
 * settle time

@@ -38,8 +38,8 @@ vtemp_b temp_b 0 dc 0
 * deck checks against the probes below.
 .param leak_mismatch=50f
 .csparam leak_applied={leak_mismatch}
-ileak xdut.hold_p 0 dc {leak_mismatch}
-ileak2 xdut2.hold_p 0 dc {leak_mismatch}
+ileak xdut.xzone.hold_p 0 dc {leak_mismatch}
+ileak2 xdut2.xzone.hold_p 0 dc {leak_mismatch}
 
 * JUNCTION PROBES
 * Schematic copies of cal_hold in hold, with v_mid and both hold nodes
@@ -52,13 +52,13 @@ ehold_n hold_n vss hold_n_dut vss 1
 ibias vdd ibias dc 0.25u
 xhold v_mid v_mid preset cal hold_p hold_n ibias vdd vss cal_hold
 .ends hold_probe
-xprobe xdut.v_mid xdut.hold_p xdut.hold_n preset cal vdd 0 hold_probe
-xprobe2 xdut2.v_mid xdut2.hold_p xdut2.hold_n preset cal vdd 0 hold_probe
+xprobe xdut.v_mid xdut.xzone.hold_p xdut.xzone.hold_n preset cal vdd 0 hold_probe
+xprobe2 xdut2.v_mid xdut2.xzone.hold_p xdut2.xzone.hold_n preset cal vdd 0 hold_probe
 
 .control
 set num_threads=1
 option gmin=$&gmin_run
-save v(out) v(out2) v(cal) v(xdut.hold_p) v(xdut.hold_n) v(xdut2.hold_p) v(xdut2.hold_n)
+save v(out) v(out2) v(cal) v(xdut.xzone.hold_p) v(xdut.xzone.hold_n) v(xdut2.xzone.hold_p) v(xdut2.xzone.hold_n)
 foreach probe xprobe xprobe2
   foreach switch 29 32
     save @m.{$probe}.xhold.xm{$switch}n.msky130_fd_pr__nfet_01v8[ibs]
@@ -81,8 +81,8 @@ let xdut_out = v(out)
 let xdut2_out = v(out2)
 foreach dut xdut xdut2
   let out_v = {$dut}_out
-  let hold_diff = v({$dut}.hold_p) - v({$dut}.hold_n)
-  let hold_n = v({$dut}.hold_n)
+  let hold_diff = v({$dut}.xzone.hold_p) - v({$dut}.xzone.hold_n)
+  let hold_n = v({$dut}.xzone.hold_n)
   meas tran out_start find out_v at=t_start
   meas tran out_end find out_v at=t_end
   meas tran hold_start find hold_diff at=t_start

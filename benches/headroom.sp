@@ -1,9 +1,10 @@
 * headroom: array_bias and trim_gm with the array nodes from 0.2 to 0.6 V
-* and hold_p over +/-0.35 V about the v_mid that bias_gen gives at the corner
+* and hold_p over +/-0.35 V about the v_mid that bias_ref gives at the corner
 .include benches/lib/sources.spice
 vsup vdd 0 dc {vdd}
 xiref iref vdd 0 iref_src
-xbias iref ib_lna_a ib_lna_b ib_sub ib_ota ib_hold ib_trim ib_array v_mid vdd 0 bias_gen
+xbias iref vbp vbc v_mid ib_ota vdd 0 bias_ref
+xlegs vbp vbc ib_lna_a ib_lna_b ib_sub ib_hold ib_trim ib_array vdd 0 zone_bias
 
 * the other bias outputs into fixed voltages near their blocks' diodes
 vload_lna_a ib_lna_a 0 dc 0.6

@@ -48,10 +48,10 @@ vpreset preset 0 dc {vdd}
 vcal cal 0 dc 0
 vtie_p tie_p 0 dc 0
 rtie_p tie_p tie_pl 1e18 noisy=0
-ltie_p tie_pl xdut.hold_p 1e12
+ltie_p tie_pl xdut.xzone.hold_p 1e12
 vtie_n tie_n 0 dc 0
 rtie_n tie_n tie_nl 1e18 noisy=0
-ltie_n tie_nl xdut.hold_n 1e12
+ltie_n tie_nl xdut.xzone.hold_n 1e12
 
 .control
 set num_threads=1
@@ -81,8 +81,8 @@ foreach block all arrays bias array core sub sub_fb ota hold trim none
   alter vpreset dc = 0
   alter vcal dc = $high
   op
-  let hold_p = v(xdut.hold_p)
-  let hold_n = v(xdut.hold_n)
+  let hold_p = v(xdut.xzone.hold_p)
+  let hold_n = v(xdut.xzone.hold_n)
   alter vtie_p dc = $&hold_p
   alter vtie_n dc = $&hold_n
   alter rtie_p resistance = 1e9

@@ -12,8 +12,8 @@ set num_threads=1
 
 * CALIBRATED POINT, THEN HOLD
 op
-let hold_p = v(xdut.hold_p)
-let hold_n = v(xdut.hold_n)
+let hold_p = v(xdut.xzone.hold_p)
+let hold_n = v(xdut.xzone.hold_n)
 alter vtie_p dc = $&hold_p
 alter vtie_n dc = $&hold_n
 alter rtie_p resistance = 1e9

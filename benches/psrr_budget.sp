@@ -66,8 +66,8 @@ foreach block all arrays bias array core sub sub_fb ota hold trim none
   op
   let sampled = v(mismatch)
   set sampled = "$&sampled"
-  let hold_p = v(xdut.hold_p)
-  let hold_n = v(xdut.hold_n)
+  let hold_p = v(xdut.xzone.hold_p)
+  let hold_n = v(xdut.xzone.hold_n)
   alter vtie_p dc = $&hold_p
   alter vtie_n dc = $&hold_n
   alter rtie_p resistance = 1e9

@@ -109,3 +109,20 @@ C {lab_pin.sym} 1480 400 0 0 {name=l62 lab=out}
 C {lab_pin.sym} 1520 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l64 lab=vss}
 T {diode load, low W/L sets the gain near 3, replica in cal_hold} 1540 380 0 0 0.2 0.2 {}
+T {WIRE LOADS} -200 560 0 0 0.4 0.4 {}
+C {capa.sym} 0 640 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 0 610 0 0 {name=lw1a lab=tail}
+C {lab_pin.sym} 0 670 0 0 {name=lw1b lab=vss}
+C {capa.sym} 200 640 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 200 610 0 0 {name=lw2a lab=drain_p}
+C {lab_pin.sym} 200 670 0 0 {name=lw2b lab=vss}
+C {capa.sym} 400 640 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 400 610 0 0 {name=lw3a lab=drain_n}
+C {lab_pin.sym} 400 670 0 0 {name=lw3b lab=vss}
+C {capa.sym} 600 640 0 0 {name=Cw4 m=1 value=5f}
+C {lab_pin.sym} 600 610 0 0 {name=lw4a lab=mirror}
+C {lab_pin.sym} 600 670 0 0 {name=lw4b lab=vss}
+C {capa.sym} 800 640 0 0 {name=Cw5 m=1 value=5f}
+C {lab_pin.sym} 800 610 0 0 {name=lw5a lab=pbias}
+C {lab_pin.sym} 800 670 0 0 {name=lw5b lab=vss}
+T {estimated until shared_core is drawn} -200 700 0 0 0.2 0.2 {}

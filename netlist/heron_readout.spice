@@ -1,24 +1,12 @@
-* Heron readout, top level
+* Heron readout, top level: one zone beside the shared core
+.include netlist/heron_zone.spice
+.include netlist/shared_core.spice
+
 .subckt heron_readout vdd vss iref vref sens_a sens_b out preset cal
-
-* BIAS
-xbias iref ib_lna_a ib_lna_b ib_sub ib_ota ib_hold ib_trim ib_array v_mid vdd vss bias_gen
-xarray sens_a sens_b ib_array vdd vss array_bias
-
-* INSTRUMENTATION AMPLIFIER
-xcore sens_a sens_b out_a out_b ib_lna_a ib_lna_b vdd vss lna_core
-xsub sub_p sub_n out ib_sub vdd vss subtractor
-xsub_fb out_a out_b sub_n sub_p out vref vss sub_fb
-
-* CALIBRATION LOOP
-xcal out vref v_mid preset cal hold_p hold_n sens_a sens_b ib_ota ib_hold ib_trim vdd vss cal_core
+xzone vdd vss vbp vbc v_mid vref sens_a sens_b out drive preset cal heron_zone
+xshared vdd vss iref vref out drive v_mid vbp vbc cal shared_core
 
 * WIRE LOADS, estimated
-cw_out_a out_a vss 20f
-cw_out_b out_b vss 20f
-cw_sub_p sub_p vss 10f
-cw_sub_n sub_n vss 10f
-cw_sens_a sens_a vss 30f
-cw_sens_b sens_b vss 30f
-cw_v_mid v_mid vss 10f
+cw_vbp vbp vss 10f
+cw_vbc vbc vss 5f
 .ends heron_readout

@@ -1,11 +1,6 @@
-* inner wire loads of cal_ota, cal_hold and trim_gm, estimated
+* inner wire loads of cal_hold and trim_gm, estimated
 * The leaves carry none, because extraction gives the drawn cal_core its own.
 * Instance names are those of cal_loop.
-cw_ota_tail xota.tail 0 5f
-cw_ota_drain_p xota.drain_p 0 5f
-cw_ota_drain_n xota.drain_n 0 5f
-cw_ota_mirror xota.mirror 0 5f
-cw_ota_pbias xota.pbias 0 5f
 cw_hold_ota xhold.ota 0 5f
 cw_hold_tee_p xhold.tee_p 0 5f
 cw_hold_tee_n xhold.tee_n 0 5f

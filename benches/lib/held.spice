@@ -6,7 +6,7 @@ vpreset preset 0 dc 0
 vcal cal 0 dc {vdd}
 vtie_p tie_p 0 dc 0
 rtie_p tie_p tie_pl 1e18 noisy=0
-ltie_p tie_pl xdut.hold_p 1e12
+ltie_p tie_pl xdut.xzone.hold_p 1e12
 vtie_n tie_n 0 dc 0
 rtie_n tie_n tie_nl 1e18 noisy=0
-ltie_n tie_nl xdut.hold_n 1e12
+ltie_n tie_nl xdut.xzone.hold_n 1e12

@@ -10,7 +10,8 @@ vsup vsrc 0 dc {vdd}
 xsupply vsrc vdd 0 supply
 xvref vref 0 vref_src
 xiref iref vdd 0 iref_src
-xbias iref ib_lna_a ib_lna_b ib_sub ib_ota ib_hold ib_trim ib_array v_mid vdd 0 bias_gen
+xbias iref vbp vbc v_mid ib_ota vdd 0 bias_ref
+xlegs vbp vbc ib_lna_a ib_lna_b ib_sub ib_hold ib_trim ib_array vdd 0 zone_bias
 * the other blocks' bias inputs, as loads that keep each source in saturation
 rload_lna_a ib_lna_a 0 100k noisy=0
 rload_lna_b ib_lna_b 0 100k noisy=0

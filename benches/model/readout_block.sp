@@ -4,8 +4,8 @@
 * in the held state is what the hold node would lose.
 .include benches/lib/readout_env.spice
 .include benches/lib/held.spice
-chold_p tie_p xdut.hold_p 1e-18
-chold_n tie_n xdut.hold_n 1e-18
+chold_p tie_p xdut.xzone.hold_p 1e-18
+chold_n tie_n xdut.xzone.hold_n 1e-18
 .csparam vdd_value={vdd}
 .option gmin=1e-15
 vsup vsrc 0 dc {vdd}
@@ -17,8 +17,8 @@ set num_threads=1
 
 * CALIBRATED POINT, THEN HOLD
 op
-let hold_p = v(xdut.hold_p)
-let hold_n = v(xdut.hold_n)
+let hold_p = v(xdut.xzone.hold_p)
+let hold_n = v(xdut.xzone.hold_n)
 alter vtie_p dc = $&hold_p
 alter vtie_n dc = $&hold_n
 alter rtie_p resistance = 1e9
@@ -72,9 +72,9 @@ foreach offset 2 -2
   alter rtie_p resistance = 1e18
   alter rtie_n resistance = 1e18
   op
-  let hold_p = v(xdut.hold_p)
-  let hold_n = v(xdut.hold_n)
-  let hdiff = v(xdut.hold_p) - v(xdut.hold_n)
+  let hold_p = v(xdut.xzone.hold_p)
+  let hold_n = v(xdut.xzone.hold_n)
+  let hdiff = v(xdut.xzone.hold_p) - v(xdut.xzone.hold_n)
   set hold_diff = "$&hdiff"
   alter vtie_p dc = $&hold_p
   alter vtie_n dc = $&hold_n
