@@ -90,7 +90,7 @@ centroid: layout
 	tclsh scripts/centroid.tcl
 
 # The configurations run side by side, each into its own log, printed whole
-# once all have ended.
+# once all have ended, then the CPU time of each bench.
 signoff: all
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
@@ -101,9 +101,16 @@ signoff: all
 		pid=$${entry%%:*}; name=$${entry#*:}; \
 		wait $$pid || status=1; \
 		echo "==== signoff run signoff/$$name.toml"; cat build/logs/signoff_$$name.log; \
-	done; exit $$status
+	done; \
+	tclsh scripts/bench_cpu.tcl $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
+	exit $$status
 
-test: tools all tcltest centroid signoff
+# Nets of the hand-written levels with one connection
+.PHONY: netlist-check
+netlist-check:
+	tclsh scripts/netlist_check.tcl
+
+test: tools all tcltest netlist-check centroid signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -104,5 +104,6 @@ end
 let pm = 180 + phase_ugf
 echo "pm_deg = $&pm"
 echo "ugf_hz = $&ugf"
+rusage time
 .endc
 .end

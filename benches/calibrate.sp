@@ -67,5 +67,6 @@ wrdata cal_edge.txt v(cal)
 
 * output from power-up, for the datasheet
 wrdata cal_out.txt v(out)
+rusage time
 .endc
 .end

@@ -48,5 +48,6 @@ print all > noise_totals.txt
 ac lin 10 0.5 5
 let gdiff = mag((v(out_a) - v(out_b)) / (v(sens_a) - v(sens_b)))
 wrdata gain_band.txt gdiff
+rusage time
 .endc
 .end

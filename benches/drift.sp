@@ -125,5 +125,6 @@ if leak_applied_fa < leak_bound
   echo "error: the leakage mismatch term is below 10% of the hold junctions' sum"
   quit 1
 end
+rusage time
 .endc
 .end

@@ -43,5 +43,6 @@ let glow = g2 - 3
 meas ac bw_hz when gdiff=glow fall=1
 let bw = bw_hz / 1000
 echo "bandwidth_khz = $&bw"
+rusage time
 .endc
 .end

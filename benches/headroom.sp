@@ -35,5 +35,6 @@ foreach sens 0.2 0.3 0.4 0.5 0.6
   end
 end
 echo "v_mid_v = $&v(v_mid)"
+rusage time
 .endc
 .end

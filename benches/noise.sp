@@ -65,5 +65,6 @@ ac lin 10 0.5 5
 let gdiff = mag(v(out) / (v(sens_a) - v(sens_b)))
 wrdata gain_band.txt gdiff
 
+rusage time
 .endc
 .end

@@ -50,5 +50,6 @@ echo "psrr_db = $&psrr"
 echo "psrr_1meg_db = $&psrr_1meg"
 let psrr_curve = {$gain_plot}.gdiff - gsup
 wrdata psrr_curve.txt psrr_curve
+rusage time
 .endc
 .end

@@ -73,5 +73,6 @@ let ugf_khz = ugf/1e3
 echo "pm_deg = $&pm"
 echo "ugf_khz = $&ugf_khz"
 echo "gain_dc_db = $&gain_dc"
+rusage time
 .endc
 .end

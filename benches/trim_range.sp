@@ -44,5 +44,6 @@ echo "trim_max_mv = $&trim_max"
 echo "trim_at_minus035_mv = $&trim_m035"
 echo "trim_at_plus035_mv = $&trim_p035"
 echo "trim_slope_mv_per_v = $&slope"
+rusage time
 .endc
 .end

@@ -110,4 +110,5 @@ echo "ugf_cm_khz = $ugf_cm_khz"
 echo "bw_closed_khz = $&bw_closed_khz"
 let gain_dm_db = gain_low + 60
 echo "gain_dm_db = $&gain_dm_db"
+rusage time
 .endc

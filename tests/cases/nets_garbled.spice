@@ -1,0 +1,3 @@
+.subckt pair a b
+q1 a b
+.ends

@@ -1,0 +1,2 @@
+.subckt pair a b
+r1 a b 1k
