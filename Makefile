@@ -89,6 +89,11 @@ tcltest:
 centroid: layout
 	tclsh scripts/centroid.tcl
 
+# Coupling and junctions of cal_core's hold nodes, from its flat extraction
+.PHONY: symmetry
+symmetry: layout
+	tclsh scripts/symmetry.tcl
+
 # The configurations run side by side, each into its own log, printed whole
 # once all have ended, then the CPU time of each bench.
 signoff: all
@@ -110,7 +115,7 @@ signoff: all
 netlist-check:
 	tclsh scripts/netlist_check.tcl
 
-test: tools all tcltest netlist-check centroid signoff
+test: tools all tcltest netlist-check centroid symmetry signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,15 +1,15 @@
 source layout/shapes.tcl
-source layout/cal_ota.tcl
 source layout/cal_hold.tcl
 source layout/trim_gm.tcl
 
 # FLOORPLAN (um)
 # The capacitor row sits at the top around y = 0 with the T-switches, their
-# logic and trim_gm's pair to its left. The device rows B1 to B5 and the
-# degeneration string run below it.
+# logic and trim_gm's pair to its left. The device rows B1 to B4 and the
+# degeneration string run below it; cal_hold's class-AB input shares B3 with
+# trim_gm's tails.
 namespace eval plan {
     variable left -46.0
-    variable bottom -86.0
+    variable bottom -79.0
     variable cap_x 80.0            ;# first capacitor unit, pitch 53
     variable array {47.5 483.8}    ;# metal3 sheet, 1.5 um beyond the dummy strips
     variable bus 28.5              ;# hold buses at +/- this height
@@ -19,15 +19,14 @@ namespace eval plan {
     variable b3 -55.5              ;# NMOS, gates up
     variable rail_n -58.5          ;# p-tap shared by B3 and B4
     variable b4 -63.0              ;# NMOS, gates down
-    variable b5 -73.0              ;# NMOS, gates up
-    variable rail_b5 -76.0
-    variable rail_bottom -86.0
+    variable rail_string -69.0     ;# p-taps above and below the string
+    variable rail_bottom -79.0
     variable resistor_x 169.58
     variable resistor_y {}
     variable vss_strap -44.0
     variable vdd_strap -42.8
     for {set k 0} {$k < 8} {incr k} {
-        lappend resistor_y [expr {-78.5 - 0.83 * $k}]
+        lappend resistor_y [expr {-71.5 - 0.83 * $k}]
     }
 }
 
@@ -41,7 +40,6 @@ shapes::device cal_nlong1 nfet_01v8 {w 1 l 20 nf 1 guard 0 botc 0}
 shapes::device cal_nthin nfet_01v8 {w 0.5 l 20 nf 1 guard 0 botc 0}
 shapes::device cal_nlvt2 nfet_01v8_lvt {w 2 l 20 nf 1 guard 0 botc 0}
 shapes::device cal_nlvt4 nfet_01v8_lvt {w 4 l 4 nf 1 guard 0 botc 0}
-shapes::device cal_npair nfet_01v8 {w 4 l 4 nf 1 guard 0 botc 0}
 shapes::device cal_npair_lvt nfet_01v8_lvt {w 4 l 4 nf 1 guard 0 botc 0}
 shapes::device cal_plvt4 pfet_01v8_lvt {w 4 l 20 nf 1 guard 0 botc 0}
 shapes::device cal_plvt8 pfet_01v8_lvt {w 4 l 8 nf 1 guard 0 botc 0}
@@ -64,16 +62,13 @@ draw_cal_caps
 cellname create cal_hold
 load cal_hold
 draw_cal_hold
-cellname create cal_ota
-load cal_ota
-draw_cal_ota
 cellname create trim_gm
 load trim_gm
 draw_trim_gm
 
 cellname create cal_core
 load cal_core
-foreach cell {cal_caps cal_hold cal_ota trim_gm} {
+foreach cell {cal_caps cal_hold trim_gm} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent 0 0
 }
@@ -84,12 +79,12 @@ namespace eval plan {
     shapes::tap nsd -44.3 432.0 $rail_p
     shapes::hwire m1 436.0 -44.3 $rail_p 0.61
     shapes::tap psd -45.3 442.0 $rail_n
-    shapes::tap psd 15.0 324.0 $rail_b5
+    shapes::tap psd 15.0 324.0 $rail_string
     shapes::tap psd 10.0 325.0 $rail_bottom
-    foreach y [list $rail_b5 $rail_bottom] {
+    foreach y [list $rail_string $rail_bottom] {
         shapes::hwire m1 -44.3 10.0 $y 0.61
     }
-    foreach y [list $rail_bottom $rail_b5 $rail_n -10.5] {
+    foreach y [list $rail_bottom $rail_string $rail_n -10.5] {
         shapes::stack $vss_strap $y 1 3
     }
     shapes::vwire m3 $vss_strap [expr {$rail_bottom - 0.3}] 32.4 0.6
@@ -99,10 +94,9 @@ namespace eval plan {
     }
     shapes::vwire m3 $vdd_strap [expr {$rail_p - 0.3}] 11.0 0.6
 
-    # ota_out between cal_ota (B1, B3, B4) and cal_hold (B4, B5)
-    shapes::hwire m2 -35.0 240.6 [expr {$b4 - 3.8}] 0.3
-    shapes::riser 236.0 [expr {$b1 + 0.8}] [expr {$b4 - 3.8}]
-    shapes::riser 168.5 [expr {$b4 - 3.8}] [expr {$b5 + 3.0}]
+    # drive from the left edge into cal_hold (B4, then B3)
+    shapes::hwire m2 $left 340.3 [expr {$b4 - 3.8}] 0.3
+    shapes::riser 340.0 [expr {$b4 - 3.8}] [expr {$b3 + 3.0}]
 }
 
 # PORTS
@@ -113,8 +107,7 @@ proc label_port {name layer x1 y1 x2 y2} {
 }
 namespace eval plan {
     set b [expr {$bottom - 0.8}]
-    label_port out m2 $left [expr {$b5 + 2.85}] [expr {$left + 1.0}] [expr {$b5 + 3.15}]
-    label_port vref m2 $left [expr {$b5 + 3.65}] [expr {$left + 1.0}] [expr {$b5 + 3.95}]
+    label_port drive m2 $left [expr {$b4 - 3.95}] [expr {$left + 1.0}] [expr {$b4 - 3.65}]
     label_port v_mid m2 $left -20.15 [expr {$left + 1.0}] -19.85
     label_port preset m2 $left -0.55 [expr {$left + 1.0}] -0.25
     label_port cal m2 $left 14.45 [expr {$left + 1.0}] 14.75
@@ -122,7 +115,6 @@ namespace eval plan {
     label_port hold_n m4 [expr {[lindex $array 1] - 1.0}] [expr {-$bus - 1.0}] [lindex $array 1] [expr {-$bus + 1.0}]
     label_port fix_a m3 -0.15 [expr {$bottom - 0.3}] 0.15 $bottom
     label_port fix_b m3 1.25 [expr {$b - 0.3}] 1.55 $b
-    label_port ib_ota m3 -10.15 [expr {$bottom - 0.3}] -9.85 $bottom
     label_port ib_hold m3 130.85 [expr {$bottom - 0.3}] 131.15 $bottom
     label_port ib_trim m3 -3.15 [expr {$bottom - 0.3}] -2.85 $bottom
     label_port vdd m3 [expr {$vdd_strap - 0.3}] 0.0 [expr {$vdd_strap + 0.3}] 1.0
@@ -130,7 +122,7 @@ namespace eval plan {
 }
 
 # OUTPUT
-foreach cell {cal_caps cal_hold cal_ota trim_gm cal_core} {
+foreach cell {cal_caps cal_hold trim_gm cal_core} {
     load $cell
     save $cell
 }

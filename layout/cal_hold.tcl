@@ -43,7 +43,7 @@ proc draw_cal_caps {} {
 }
 
 proc draw_cal_hold {} {
-    namespace upvar ::plan b1 b1 b2 b2 b4 b4 b5 b5 rail_p rail_p rail_n rail_n rail_b5 rail_b5 \
+    namespace upvar ::plan b1 b1 b2 b2 b3 b3 b4 b4 rail_p rail_p rail_n rail_n \
         bus bus left left bottom bottom
 
     # BIAS AND REPLICA LOADS (B1)
@@ -52,7 +52,8 @@ proc draw_cal_hold {} {
         set cols [expr {$kind eq "M4" ? {vdd pbias} : {vdd replica}}]
         lappend units [list cal_plvt4 [expr {60.0 + 21.2 * $k}] [expr {$k < 9 ? {} : "h"}] pbias $cols]
     }
-    shapes::row $b1 [list vdd $rail_p] $units [dict create pbias [expr {$b1 + 5.4}] replica [expr {$b1 - 0.8}]]
+    set spans [shapes::row $b1 [list vdd $rail_p] $units [dict create pbias [expr {$b1 + 5.4}] replica [expr {$b1 - 0.8}]]]
+    shapes::names $spans {pbias replica}
 
     # DIVIDING MIRRORS (B2)
     # M15 (A) and M17 (B) in ten units each on both sides of M16 (a) and M18 (b),
@@ -82,8 +83,9 @@ proc draw_cal_hold {} {
         incr k
     }
     lappend units [list cal_pshort 329.0 180 vdd {vdd vdd}]
-    shapes::row $b2 [list vdd $rail_p] $units [dict create \
-        push [expr {$b2 - 3.0}] pull [expr {$b2 - 3.8}] ota [expr {$b2 + 0.35}] pull_low [expr {$b2 - 0.35}]]
+    set spans [shapes::row $b2 [list vdd $rail_p] $units [dict create \
+        push [expr {$b2 - 3.0}] pull [expr {$b2 - 3.8}] ota [expr {$b2 + 0.35}] pull_low [expr {$b2 - 0.35}]]]
+    shapes::names $spans {push pull ota pull_low}
 
     # BIAS, SINKS AND NMOS MIRROR (B4)
     # M19 and M20 are split in halves, D M19 M20 M20 M19 D
@@ -109,40 +111,48 @@ proc draw_cal_hold {} {
         enable_b [expr {$y + 2.0}] push [expr {$y + 2.0}] pull [expr {$y + 2.0}] \
         ib [expr {$y - 3.0}] pull_low [expr {$y - 3.0}] in [expr {$y - 3.8}] replica [expr {$y - 4.6}]]
 
-    # CLASS-AB INPUT (B5)
+    # CLASS-AB INPUT (B3, right of trim_gm's tails)
     # M11 (A, gate on in) and M13 (B, gate on replica), ten units each
-    set units [list [list cal_nlvt4 75.0 {} vss {vss vss}]]
+    set x0 325.0
+    set units [list [list cal_nlvt4 $x0 {} vss {vss vss}]]
     set k 1
     foreach kind {A B B A A B B A A B B A A B B A A B B A} {
         set orientation [expr {$k < 11 ? {} : "h"}]
         if {$kind eq "A"} {
-            lappend units [list cal_nlvt4 [expr {75.0 + 5.0 * $k}] $orientation in {sink_a vdd}]
+            lappend units [list cal_nlvt4 [expr {$x0 + 5.0 * $k}] $orientation in {sink_a vdd}]
         } else {
-            lappend units [list cal_nlvt4 [expr {75.0 + 5.0 * $k}] $orientation replica {sink_b vdd}]
+            lappend units [list cal_nlvt4 [expr {$x0 + 5.0 * $k}] $orientation replica {sink_b vdd}]
         }
         incr k
     }
-    lappend units [list cal_nlvt4 180.0 h vss {vss vss}]
-    set y $b5
-    shapes::row $y [list vss $rail_b5] $units [dict create \
+    lappend units [list cal_nlvt4 [expr {$x0 + 105.0}] h vss {vss vss}]
+    set y $b3
+    set spans [shapes::row $y [list vss $rail_n] $units [dict create \
         sink_a [expr {$y + 1.6}] sink_b [expr {$y + 0.8}] vdd $y \
-        in [expr {$y + 3.0}] replica [expr {$y + 3.8}]]
+        in [expr {$y + 3.0}] replica [expr {$y + 3.8}]]]
+    shapes::names $spans {sink_a sink_b}
 
     # RISERS
     shapes::riser 144.745 [expr {$b4 + 3.6}] [expr {$b1 + 5.4}]
     shapes::hwire m2 112.3 198.5 [expr {$b4 - 4.6}] 0.3
-    shapes::riser 112.545 [expr {$b1 - 0.8}] [expr {$b4 - 4.6}] [expr {$b5 + 3.8}]
+    shapes::riser 112.545 [expr {$b1 - 0.8}] [expr {$b4 - 4.6}]
+    shapes::riser 366.0 [expr {$b1 - 0.8}] [expr {$b3 + 3.8}]
     shapes::riser 229.545 [expr {$b4 + 2.0}] [expr {$b2 - 3.0}]
     shapes::riser 250.745 [expr {$b4 + 2.0}] [expr {$b2 - 3.8}]
     shapes::hwire m2 211.7 283.3 [expr {$b4 - 3.0}] 0.3
     shapes::riser 212.0 [expr {$b2 - 0.35}] [expr {$b4 - 3.0}]
     shapes::hwire m2 233.4 315.1 [expr {$b2 + 0.35}] 0.3
     shapes::riser 314.8 [expr {$b2 + 0.35}] [expr {$b4 + 3.6}]
-    shapes::riser 172.0 [expr {$b4 + 3.6}] [expr {$b5 + 1.6}]
-    shapes::hwire m2 171.9 189.3 [expr {$b5 + 0.8}] 0.3
-    shapes::riser 189.0 [expr {$b4 + 2.8}] [expr {$b5 + 0.8}]
-    shapes::hwire m2 172.6 436.3 $b5 0.3
-    shapes::riser 436.0 $b5 $rail_p
+
+    # sink_a over trim_gm's tails, above their gate track, and sink_b along
+    # B4 past its last unit
+    shapes::riser 172.0 [expr {$b4 + 3.6}] [expr {$b3 + 4.6}]
+    shapes::hwire m2 171.7 342.3 [expr {$b3 + 4.6}] 0.3
+    shapes::riser 342.0 [expr {$b3 + 1.6}] [expr {$b3 + 4.6}]
+    shapes::hwire m2 230.0 344.3 [expr {$b4 + 2.8}] 0.3
+    shapes::riser 344.0 [expr {$b4 + 2.8}] [expr {$b3 + 0.8}]
+    shapes::hwire m2 [expr {$x0 + 95.0}] 436.3 $b3 0.3
+    shapes::riser 436.0 $b3 $rail_p
     shapes::stack 436.0 $rail_p 1 2
     shapes::riser 131.0 [expr {$b4 - 3.0}]
     shapes::vwire m3 131.0 $bottom [expr {$b4 - 3.0}] 0.3
@@ -180,6 +190,7 @@ proc draw_cal_switch {} {
             shapes::mcon $x [expr {$sign * 2.2}]
         }
         shapes::hwire m1 4.22 6.58 [expr {$sign * 2.2}] 0.23
+        shapes::name tee_$side m1 5.0 [expr {$sign * 2.2}]
         # hold node out to the metal4 drop
         shapes::mcon 7.02 [expr {$sign * 2.2}]
         shapes::hwire m1 7.02 10.0 [expr {$sign * 2.2}] 0.23
@@ -287,9 +298,10 @@ proc draw_cal_logic {} {
         lappend units [list $cell [expr {-38.0 + 2.0 * $k}] {} {*}$unit]
         incr k
     }
-    shapes::row -7.5 {vss -10.5} $units [dict merge $gates [dict create \
+    set spans [shapes::row -7.5 {vss -10.5} $units [dict merge $gates [dict create \
         cal_b -8.6 sw -8.6 nand_mid -8.6 enable_a -8.6 \
-        sw_b -9.4 preset_b -9.4 park -9.4 park_b -9.4 enable_b -9.4]]
+        sw_b -9.4 preset_b -9.4 park -9.4 park_b -9.4 enable_b -9.4]]]
+    shapes::names $spans {cal_b sw sw_b preset_b park park_b}
     set units {}
     set k 0
     foreach unit $p_units {

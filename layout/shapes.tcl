@@ -104,6 +104,21 @@ proc shapes::middle {cell} {
     return [expr {($y1 + $y2) / 2.0}]
 }
 
+# Net name on a leaf's wire at a point, so that the flat extraction names an
+# inner net by its schematic name
+proc shapes::name {net layer x y} {
+    box values [num $x]um [num $y]um [num $x]um [num $y]um
+    label $net c $layer
+}
+
+# The same for tracks that shapes::row returned, at the left end of each
+proc shapes::names {spans nets} {
+    foreach net $nets {
+        lassign [dict get $spans $net] x1 - y
+        name $net m2 $x1 $y
+    }
+}
+
 # WIRES AND VIAS
 proc shapes::hwire {layer x1 x2 y width} {
     set half [expr {$width / 2.0}]

@@ -43,7 +43,12 @@ proc draw_trim_gm {} {
             B {lappend units [list cal_npair_lvt $x [expr {$mirror ? "180" : "v"}] hold_n {src_n dn}]}
         }
     }
-    shapes::row 0.0 {none 0} $units [dict create src_p 1.6 dp 0.8 vss 0.0 dn -0.8 src_n -1.6]
+    set spans [shapes::row 0.0 {none 0} $units [dict create src_p 1.6 dp 0.8 vss 0.0 dn -0.8 src_n -1.6]]
+    shapes::names $spans {src_p src_n}
+    foreach net {dp dn} name {drain_p drain_n} {
+        lassign [dict get $spans $net] x1 - y
+        shapes::name $name m2 $x1 $y
+    }
     foreach x {25.0 40.0} {
         shapes::vwire m1 $x 2.2 3.0 0.3
         shapes::stack $x 3.0 1 4
@@ -83,7 +88,7 @@ proc draw_trim_gm {} {
     shapes::via1 15.8 $r1
     shapes::via1 16.8 $r6
     foreach end [list $left $right] {
-        shapes::vwire m1 $end $d0 $::plan::rail_b5 0.29
+        shapes::vwire m1 $end $d0 $::plan::rail_string 0.29
         shapes::vwire m1 $end $::plan::rail_bottom $d7 0.29
     }
 

@@ -35,8 +35,14 @@ namespace eval centroid {
             layout build/layout/cal_core.gds
             groups {
                 hold_caps       {select {model *cap_mim_m3_1} members {{top hold_p} {top hold_n}}}
-                switches        {select {model *fet_01v8*} members {{diffusion hold_p} {diffusion hold_n}}}
+                replica_mirror  {select {model *pfet_01v8_lvt gate pbias} split diffusion}
+                push_mirror     {select {model *pfet_01v8 gate push} split diffusion}
+                pull_mirror     {select {model *pfet_01v8 gate pull} split diffusion}
+                sink_mirror     {select {model *nfet_01v8 gate pull_low} split diffusion}
+                class_ab_pair   {select {model *nfet_01v8_lvt w 4 l 4} members {{gate drive} {gate replica}}}
                 trim_pair       {select {model *fet_01v8*} members {{gate hold_p} {gate hold_n}}}
+                trim_tails      {select {model *nfet_01v8 gate ib_trim} members {{diffusion src_p} {diffusion src_n}}}
+                trim_tail_ratio {select {model *nfet_01v8 gate ib_trim} members {{diffusion ib_trim} {diffusion {src_p src_n}}}}
             }
         }
     }
@@ -215,9 +221,23 @@ proc centroid::parse_device {line unit params where} {
     }
     dict set roles terminal [lsearch -all -inline -not -exact $matched None]
     lassign $corner x y
+    set x [expr {$x * $unit}]
+    set y [expr {$y * $unit}]
+
+    # A mirror may pair units of different sizes, so a MOS device is placed at
+    # the centre of its channel, not at the lower left corner that Magic gives.
+    # The kit's generators draw the gate poly upright, so L runs along x and W
+    # along y.
+    if {$class in {msubckt mosfet}} {
+        if {![dict exists $values l] || ![dict exists $values w]} {
+            error "centroid: $where has a MOS device without l and w: $line"
+        }
+        set x [expr {$x + [dict get $values l] / 2.0}]
+        set y [expr {$y + [dict get $values w] / 2.0}]
+    }
     set all [lsearch -all -inline -not -exact [concat [list $substrate] $nets] None]
     return [dict create class $class model $model \
-        x [expr {$x * $unit}] y [expr {$y * $unit}] params $values \
+        x $x y $y params $values \
         roles $roles all $all resistor [string equal $class rsubckt]]
 }
 

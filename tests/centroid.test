@@ -98,8 +98,11 @@ test chain-split {the string splits into three chains, which is not a pair} -bod
 } -result {{test chains: FAILED, found 3 members, not 2}}
 
 # TABLE OF CAL_CORE
-# Capacitors A B B A B A A B, the trim pair A B B A, and the two T-switches
-# as mirror twins about x = 0.
+# Capacitors A B B A B A A B, the replica mirror, the dividing mirrors with
+# their small output units in the middle (W 1.5 um, L 20 um beside W 4 um,
+# L 4 um, centred alike), the NMOS mirror read D M19 M20 M19 M20 D, the
+# class-AB pair and the trim pair A B B A, the tails D A B C C B A D, and the
+# two T-switches as mirror twins about x = 0, which no group compares.
 test cal-core-table {the cal_core groups find their members by net name} -body {
     set groups [dict get $centroid::cores cal_core groups]
     set out {}
@@ -108,7 +111,15 @@ test cal-core-table {the cal_core groups find their members by net name} -body {
             [dict get [lindex $result 3] units]
     }
     set out
-} -result {hold_caps met 0.000 {4 4} switches failed 1.000 {2 2} trim_pair met 0.000 {2 2}}
+} -result {hold_caps met 0.000 {4 4} replica_mirror met 0.000 {2 2} push_mirror met 0.000 {2 4} pull_mirror met 0.000 {4 2} sink_mirror failed -1.000 {2 2} class_ab_pair met 0.000 {2 2} trim_pair met 0.000 {2 2} trim_tails met 0.000 {2 2} trim_tail_ratio met 0.000 {2 4}}
+
+test channel-centre {a MOS unit counts at the centre of its channel, not at its corner} -body {
+    set text "scale 1000 1 500000\n"
+    append text {device msubckt sky130_fd_pr__pfet_01v8 -400 -400 -399 -399 l=800 w=800 "vdd" "g" 1600 0 "vdd" 800 0 "a" 800 0} \n
+    append text {device msubckt sky130_fd_pr__pfet_01v8 -2000 -150 -1999 -149 l=4000 w=300 "vdd" "g" 8000 0 "vdd" 300 0 "b" 300 0} \n
+    set devices [dict get [centroid::parse $text] devices]
+    lmap device $devices {list [dict get $device x] [dict get $device y]}
+} -result {{0.0 0.0} {0.0 0.0}}
 
 # FAILURES
 test missing-net {a net that is not in the extraction fails its group} -body {
@@ -134,6 +145,10 @@ test cut {a device line cut short fails} -body {
 test no-devices {an extraction without devices fails} -body {
     centroid::check_file test $pair [case centroid_no_devices_ext.txt]
 } -returnCodes error -match glob -result {*has no devices}
+
+test mos-without-size {a MOS device without its W fails, since its centre is unknown} -body {
+    centroid::check test $pair "scale 1000 1 500000\ndevice msubckt sky130_fd_pr__pfet_01v8_lvt 0 0 1 1 l=3800 \"tail\" \"in_p\" 7600 0 \"out_n\" 5750 0 \"tail\" 5750 0\n"
+} -returnCodes error -match glob -result {*has a MOS device without l and w*}
 
 test not-flat {a subcell use fails, since its devices would be left out} -body {
     centroid::check test $pair "scale 1000 1 500000\nuse lna lna_a 1 0 0 0 1 0\n"
@@ -165,7 +180,7 @@ proc root_folder {folder} {
     close [open [file join $folder signoff pending] w]
 }
 
-proc draw {name patch} {
+proc draw {name core patch} {
     set folder [file join $::scratch $name]
     root_folder $folder
     file copy [file join $::project layout] $folder
@@ -176,17 +191,17 @@ proc draw {name patch} {
         }
     }
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    run_in $folder timeout 600 magic -dnull -noconsole -rcfile $rc layout/lna_core.tcl < /dev/null
-    if {![file exists [file join $folder build layout lna_core.gds]]} {
-        error "$name: layout/lna_core.tcl wrote no GDS"
+    run_in $folder timeout 600 magic -dnull -noconsole -rcfile $rc layout/$core.tcl < /dev/null
+    if {![file exists [file join $folder build layout $core.gds]]} {
+        error "$name: layout/$core.tcl wrote no GDS"
     }
     return [run_in $folder tclsh [file join $::project scripts centroid.tcl] \
-        -root $folder -work [file join $folder work] lna_core]
+        -root $folder -work [file join $folder work] $core]
 }
 
-proc group_line {output group} {
+proc group_line {output group {core lna_core}} {
     foreach line [split $output \n] {
-        if {[string match "lna_core $group: *" $line]} {
+        if {[string match "$core $group: *" $line]} {
             return $line
         }
     }
@@ -194,8 +209,9 @@ proc group_line {output group} {
 }
 
 file mkdir $scratch
-set clean [draw clean ""]
-set slipped [draw slipped [file join $here faults lna_pattern_slip.patch]]
+set clean [draw clean lna_core ""]
+set slipped [draw slipped lna_core [file join $here faults lna_pattern_slip.patch]]
+set mirror_slipped [draw mirror_slipped cal_core [file join $here faults cal_core_mirror_slip.patch]]
 
 test fault-slip-caught {the pattern slip fails both pairs by half a column} -body {
     list [lindex $slipped 0] [group_line [lindex $slipped 1] pair_a] [group_line [lindex $slipped 1] pair_b]
@@ -215,6 +231,11 @@ test fault-clean-groups {without the patch the pairs and mirrors are met at zero
 test fault-clean-passes {without the patch the whole core passes} -body {
     list [lindex $clean 0] [lindex [split [string trim [lindex $clean 1]] \n] end]
 } -result {0 {centroid: PASS, 8 groups in lna_core}}
+
+test fault-mirror-slip-caught {the slip in cal_hold's NMOS mirror fails that group by one column} -body {
+    list [lindex $mirror_slipped 0] [group_line [lindex $mirror_slipped 1] sink_mirror cal_core] \
+        [lindex [split [string trim [lindex $mirror_slipped 1]] \n] end]
+} -result {1 {cal_core sink_mirror: 1.000 pitch (x -1.000 of 21.200 um, y +0.000 of 21.200 um, units 2/2) FAILED, over 0.1 pitch} {centroid: FAIL (cal_core sink_mirror)}}
 
 test missing-layout {a listed core without its layout fails} -body {
     set empty [file join $scratch empty]
