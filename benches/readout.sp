@@ -31,7 +31,8 @@ if clk_after < 10
   echo "error: clk stops less than 10 ms after the hold edge"
   quit 1
 end
-echo "hold_edge_ms = $&t_cal_fall"
+let hold_edge = 1000 * t_cal_fall
+echo "hold_edge_ms = $&hold_edge"
 
 * CHOPPED RESPONSE
 meas tran out_cold avg v(out) from=0.08 to=0.1
@@ -56,9 +57,16 @@ meas tran motion_min min v(out) from=1.6 to=2.2
 let motion = 1000 * (motion_max - motion_min)
 echo "motion_pp_mv = $&motion"
 
+* TIME STEPS
+* accepted steps while clk runs, against the whole transient
+let steps = length(time)
+let steps_clocked = mean(time le clk_stop) * steps
+echo "steps = $&steps"
+echo "steps_clocked = $&steps_clocked"
+
 * waveform for the plot
 linearize v(out)
 wrdata readout_out.txt v(out)
-rusage time
+rusage equations tranpoints accept rejected traniter time
 .endc
 .end

@@ -31,3 +31,34 @@ proc runlog::transient_ops {path} {
     set text [text::slurp $path runlog]
     return [regexp -all -line {^Note: Transient op started} $text]
 }
+
+# SOLVER EFFORT
+# Circuit equations, transient time points, accepted and rejected ones and
+# Newton iterations from the last rusage report of the log, as a dict.
+proc runlog::usage {path} {
+    set text [text::slurp $path runlog]
+    set names {
+        "Circuit Equations" equations
+        "Transient timepoints" points
+        "Accepted timepoints" accepted
+        "Rejected timepoints" rejected
+        "Transient iterations" iterations
+    }
+    set found [dict create]
+    foreach line [split $text \n] {
+        foreach {label key} $names {
+            if {[regexp "^\\s*$label\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+                if {![string is entier -strict $value] || $value < 0} {
+                    error "runlog: $path: unreadable count '$value' for $label"
+                }
+                dict set found $key $value
+            }
+        }
+    }
+    foreach {label key} $names {
+        if {![dict exists $found $key]} {
+            error "runlog: $path has no line '$label'"
+        }
+    }
+    return $found
+}

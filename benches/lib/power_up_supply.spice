@@ -7,10 +7,12 @@
 .param t_rst=3m
 .option method=gear
 vsup vsrc 0 pwl(0 0 1m {vdd})
-* t_clk_stop ends the clock; a deck that sets it puts it in a low half-period.
+* The clock ends with its last full period before t_clk_stop. It is stopped
+* by its pulse count, because a source that keeps its edges sets time steps
+* at each of them even while no node follows it.
 .param t_clk_stop=1e3
-vclk clk_run 0 pulse(0 {vdd} 1.5m 20n 20n 122.05u 244.140625u)
-bclk clk_src 0 v = time < {t_clk_stop} ? v(clk_run) : 0
+.param clk_pulses={floor((t_clk_stop - 1.5m - 122.09u) / 244.140625u) + 1}
+vclk clk_src 0 pulse(0 {vdd} 1.5m 20n 20n 122.05u 244.140625u {clk_pulses})
 rclk clk_src clk 50 noisy=0
 cclk clk 0 0.2p
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+1u} {vdd})
