@@ -8,6 +8,9 @@
 .include benches/lib/readout_env.spice
 .include benches/lib/held.spice
 .option gmin=1e-15
+* With cal_ota's leg cut in hold its nodes carry only leakage, and the op
+* inside .noise then needs more than the default 100 iterations a gmin step.
+.option itl1=1000
 vsup vsrc 0 dc {vdd}
 vtemp_a temp_a 0 dc 0 ac 1
 vtemp_b temp_b 0 dc 0

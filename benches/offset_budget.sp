@@ -9,8 +9,8 @@
 .include build/netlist/heron_readout_masked.spice
 .option gmin=1e-15
 
-* in the order of the loop below: 0 every block, 1 arrays, 2 bias, 3 array,
-* 4 core, 5 sub, 6 sub_fb, 7 ota, 8 hold, 9 trim, 10 none
+* in the order of the loop below: 0 every block, 1 arrays, 2 ref, 3 legs,
+* 4 array, 5 core, 6 sub, 7 sub_fb, 8 cal, 9 ota, 10 leg, 11 none
 .param budget_block=0
 .param on_arrays={mc_mm_switch * (budget_block == 0 || budget_block == 1)}
 
@@ -24,14 +24,15 @@ xarray sens temp vss tmos
 vsup vsrc 0 dc {vdd}
 xsupply vsrc vdd 0 supply
 xdut vdd 0 iref vref sens_a sens_b out preset cal heron_readout_masked
-+ mm_bias={mc_mm_switch * (budget_block == 0 || budget_block == 2)}
-+ mm_array={mc_mm_switch * (budget_block == 0 || budget_block == 3)}
-+ mm_core={mc_mm_switch * (budget_block == 0 || budget_block == 4)}
-+ mm_sub={mc_mm_switch * (budget_block == 0 || budget_block == 5)}
-+ mm_sub_fb={mc_mm_switch * (budget_block == 0 || budget_block == 6)}
-+ mm_ota={mc_mm_switch * (budget_block == 0 || budget_block == 7)}
-+ mm_hold={mc_mm_switch * (budget_block == 0 || budget_block == 8)}
-+ mm_trim={mc_mm_switch * (budget_block == 0 || budget_block == 9)}
++ mm_ref={mc_mm_switch * (budget_block == 0 || budget_block == 2)}
++ mm_legs={mc_mm_switch * (budget_block == 0 || budget_block == 3)}
++ mm_array={mc_mm_switch * (budget_block == 0 || budget_block == 4)}
++ mm_core={mc_mm_switch * (budget_block == 0 || budget_block == 5)}
++ mm_sub={mc_mm_switch * (budget_block == 0 || budget_block == 6)}
++ mm_sub_fb={mc_mm_switch * (budget_block == 0 || budget_block == 7)}
++ mm_cal={mc_mm_switch * (budget_block == 0 || budget_block == 8)}
++ mm_ota={mc_mm_switch * (budget_block == 0 || budget_block == 9)}
++ mm_leg={mc_mm_switch * (budget_block == 0 || budget_block == 10)}
 xsens_a sens_a temp_a 0 tmos_masked mc_mm_switch={on_arrays}
 xsens_b sens_b temp_b 0 tmos_masked mc_mm_switch={on_arrays}
 xvref vref 0 vref_src
@@ -59,7 +60,7 @@ set num_threads=1
 set step = 0.05
 set window = 0.2
 set index = 0
-foreach block all arrays bias array core sub sub_fb ota hold trim none
+foreach block all arrays ref legs array core sub sub_fb cal ota leg none
   alterparam budget_block = $index
   reset
 

@@ -80,11 +80,12 @@ proc noise::contributors {totals count {instances {}}} {
 
 # NOISE BY BLOCK
 # Output noise of every transistor and poly resistor, summed in power under
-# the first instance below the readout (xdut.xcore and so on), or under its
-# bench instance when it lies outside the readout. A device's own lines
-# (1overf, _thermal, ...) extend its name and are left out. Returns a dict of
-# block and value.
-proc noise::blocks {totals {readout xdut}} {
+# the first instance below the readout and its partition levels (xdut.xzone
+# and xdut.xshared, so xdut.xzone.xcore and so on), or under its bench
+# instance when it lies outside the readout. A device's own lines (1overf,
+# _thermal, ...) extend its name and are left out. Returns a dict of block
+# and value.
+proc noise::blocks {totals {readout xdut} {levels {xzone xshared}}} {
     set names {}
     dict for {name value} $totals {
         if {[regexp {^onoise_total(\.m|_r)\.(.+)$} $name]} {
@@ -97,6 +98,7 @@ proc noise::blocks {totals {readout xdut}} {
     }
 
     set blocks [dict create]
+    set paths [dict create]
     foreach name $names {
         set part 0
         for {set cut [expr {[string length $name] - 1}]} {$cut > 0} {incr cut -1} {
@@ -110,11 +112,20 @@ proc noise::blocks {totals {readout xdut}} {
             continue
         }
         regexp {^onoise_total(?:\.m|_r)\.(.+)$} $name -> path
-        set levels [split $path .]
-        set block [lindex $levels 0]
-        if {$block eq $readout && [llength $levels] > 2} {
-            set block [lindex $levels 1]
+        set path [split $path .]
+        set depth 0
+        if {[lindex $path 0] eq $readout && [llength $path] > 2} {
+            set depth 1
+            if {[lindex $path 1] in $levels && [llength $path] > 3} {
+                set depth 2
+            }
         }
+        set block [lindex $path $depth]
+        set where [join [lrange $path 0 $depth] .]
+        if {[dict exists $paths $block] && [dict get $paths $block] ne $where} {
+            error "noise: block $block lies under both [dict get $paths $block] and $where"
+        }
+        dict set paths $block $where
         dict set blocks $block [expr {([dict exists $blocks $block] ? [dict get $blocks $block] : 0.0)
             + [dict get $totals $name] ** 2}]
     }

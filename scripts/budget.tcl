@@ -1,33 +1,41 @@
 # Error budget tables from the recorded budget runs, in Markdown
 # usage: tclsh scripts/budget.tcl RUNSDIR OUT.md
-# RUNSDIR holds the signoff sim folders noise_budget, offset_budget and
-# psrr_budget that `make budget` writes.
+# RUNSDIR holds the signoff sim folders noise_budget, offset_budget,
+# psrr_budget and psrr that `make budget` writes.
 source [file join [file dirname [file normalize [info script]]] .. meas model_fit.tcl]
 
 namespace eval budget {
     variable corners {tt slow_cold fast_hot}
     variable blocks {
         arrays arrays
-        bias bias_gen
+        ref bias_ref
+        legs zone_bias
         array array_bias
         core lna_core
         sub subtractor
         sub_fb sub_fb
+        cal cal_core
         ota cal_ota
-        hold cal_hold
-        trim trim_gm
+        leg "cal_ota leg switch"
     }
     variable paths {
-        bias bias_gen
+        ref bias_ref
+        legs zone_bias
         array array_bias
         core lna_core
         sub subtractor
+        cal cal_core
         ota cal_ota
-        hold cal_hold
-        trim trim_gm
         iref "iref source"
     }
+    # bias_ref's mirror master and zone_bias's legs share their gate lines,
+    # so ripple on one of the two supplies alone gives large parts of
+    # opposite sign; their sum is shown too.
+    variable groups {
+        "bias_ref and zone_bias" {ref legs}
+    }
     variable tolerance 2e-3     ;# phasor sum against the whole supply, of the parts' magnitudes
+    variable match_db 1.0       ;# all-blocks rejection against the psrr bench
 }
 
 # STATISTICS
@@ -302,6 +310,7 @@ proc budget::offset_seeds {data corner} {
 proc budget::ripple_table {logs frequency} {
     variable corners
     variable paths
+    variable groups
     set columns {}
     foreach corner $corners {
         lappend columns "$corner mV/V" "$corner share"
@@ -319,6 +328,19 @@ proc budget::ripple_table {logs frequency} {
         foreach corner $corners {
             lassign [dict get $tables $corner] ripple total
             set phasor [dict get $ripple $path]
+            lappend cells [format "%.3g at %.0f deg" [magnitude $phasor] [degrees $phasor]] \
+                [format %+.3f [projection $phasor $total]]
+        }
+        lappend lines [row $cells]
+    }
+    foreach {label members} $groups {
+        set cells [list $label]
+        foreach corner $corners {
+            lassign [dict get $tables $corner] ripple total
+            set phasor {0.0 0.0}
+            foreach path $members {
+                set phasor [lmap a $phasor b [dict get $ripple $path] {expr {$a + $b}}]
+            }
             lappend cells [format "%.3g at %.0f deg" [magnitude $phasor] [degrees $phasor]] \
                 [format %+.3f [projection $phasor $total]]
         }
@@ -402,47 +424,145 @@ proc budget::psrr_worst_seed {data} {
     return [list $lines $chosen]
 }
 
+# REJECTION AGAINST THE PSRR BENCH
+# The budget's all-blocks rejection at 1 kHz and the psrr bench's, at each
+# corner without mismatch and at each seed. The two decks simulate the same
+# circuit with the same draw, so they must agree. Returns the table's lines,
+# each corner's {corner bench budget} and one line for each miss beyond
+# match_db.
+proc budget::psrr_match {runsdir} {
+    variable corners
+    variable match_db
+    set bench_folder [file join $runsdir psrr spec psrr]
+    set budget_folder [file join $runsdir psrr_budget spec psrr_budget]
+    set lines [header corner {"psrr bench, dB" "budget, dB" "difference, dB" \
+        "largest difference over the seeds, dB (seed)"}]
+    set misses {}
+    set figures {}
+    foreach corner $corners {
+        set bench [dict get [modelfit::figures [file join $bench_folder $corner run.log] psrr_db] psrr_db]
+        set budget [dict get [modelfit::figures [file join $budget_folder $corner run.log] psrr_all_db] \
+            psrr_all_db]
+        set difference [expr {$budget - $bench}]
+        lappend figures [list $corner $bench $budget]
+        if {abs($difference) > $match_db} {
+            lappend misses [format "%s: budget %.2f dB, psrr bench %.2f dB" $corner $budget $bench]
+        }
+
+        set bench_seeds [samples $bench_folder $corner psrr_db]
+        set budget_seeds [samples $budget_folder $corner psrr_all_db]
+        if {[lmap sample $bench_seeds {lindex $sample 0}] ne [lmap sample $budget_seeds {lindex $sample 0}]} {
+            error "budget: the psrr bench and the budget ran different seeds at $corner"
+        }
+        set largest {}
+        foreach bench_sample $bench_seeds budget_sample $budget_seeds {
+            set seed [lindex $bench_sample 0]
+            set bench_seed [dict get [lindex $bench_sample 1] psrr_db]
+            set budget_seed [dict get [lindex $budget_sample 1] psrr_all_db]
+            set seed_difference [expr {$budget_seed - $bench_seed}]
+            if {abs($seed_difference) > $match_db} {
+                lappend misses [format "%s seed %d: budget %.2f dB, psrr bench %.2f dB" \
+                    $corner $seed $budget_seed $bench_seed]
+            }
+            if {![llength $largest] || abs($seed_difference) > abs([lindex $largest 0])} {
+                set largest [list $seed_difference $seed]
+            }
+        }
+        lappend lines [row [list $corner [format %.2f $bench] [format %.2f $budget] \
+            [format %+.2f $difference] [format "%+.2f (%d)" {*}$largest]]]
+    }
+    return [list $lines $figures $misses]
+}
+
 # MAIN
+# Appends one section to the caller's lines. A section that cannot be made
+# is written as such and joins the caller's failures, so the record keeps
+# what was made and the run still fails.
+proc budget::attempt {title script} {
+    upvar 1 lines lines failures failures
+    if {[catch {uplevel 1 $script} section]} {
+        lappend lines "## $title" "" "Not made: $section" ""
+        lappend failures $section
+    } else {
+        lappend lines "## $title" "" {*}$section
+    }
+}
+
 proc budget::main {runsdir output} {
     variable corners
+    variable match_db
     set lines [list "<!-- Generated by scripts/budget.tcl from the runs of make budget; do not edit -->" ""]
+    set failures {}
 
-    lappend lines "## Noise by block" "" {*}[noise_table $runsdir] "" \
-        "Input-referred noise, 0.5 to 5 Hz, uVrms, without the arrays, from .noise of the noise bench (run noise_budget). cal_core is one block there." ""
-
-    set offsets [offset_data $runsdir]
-    set count [dict size [dict get $offsets tt seeds]]
-    lappend lines "## Offset by block" "" {*}[offset_table $offsets] "" \
-        "Offset before calibration at out, referred to the input by the held DC gain, in uV (run offset_budget). Each block's part of a seed is the offset with its mismatch alone less the offset without mismatch. Sigma over $count seeds at each corner; the share is cov(block, every block) / var(every block), so the shares add up to one where the parts add up to the whole." ""
-    foreach corner $corners {
-        lappend lines "### Offset by seed at $corner" "" {*}[offset_seeds $offsets $corner] ""
+    attempt "Noise by block" {
+        list {*}[noise_table $runsdir] "" \
+            "Input-referred noise, 0.5 to 5 Hz, uVrms, without the arrays, from .noise of the noise bench (run noise_budget)." ""
     }
 
-    set logs [dict create]
-    foreach corner $corners {
-        dict set logs $corner [file join $runsdir psrr_budget spec psrr_budget $corner run.log]
+    attempt "Offset by block" {
+        set offsets [offset_data $runsdir]
+        set count [dict size [dict get $offsets tt seeds]]
+        set section [list {*}[offset_table $offsets] "" \
+            "Offset before calibration at out, referred to the input by the held DC gain, in uV (run offset_budget). Each block's part of a seed is the offset with its mismatch alone less the offset without mismatch. Sigma over $count seeds at each corner; the share is cov(block, every block) / var(every block), so the shares add up to one where the parts add up to the whole." ""]
+        foreach corner $corners {
+            lappend section "### Offset by seed at $corner" "" {*}[offset_seeds $offsets $corner] ""
+        }
+        set section
     }
+
+    set match_figures {}
+    set misses {}
+    attempt "Rejection against the psrr bench" {
+        lassign [psrr_match $runsdir] match_lines match_figures misses
+        list {*}$match_lines "" \
+            "Input-referred supply rejection at 1 kHz from the psrr bench and from the budget's run with every block's mismatch, without mismatch and at each seed (runs psrr and psrr_budget). Both simulate the drawn cores from their extraction. A difference beyond $match_db dB fails make budget." ""
+    }
+
     foreach {frequency label} {1k "1 kHz" 1meg "1 MHz"} {
-        lappend lines "## Rejection by supply path at $label" "" {*}[ripple_table $logs $frequency] "" \
-            "Ripple at out in mV per V at the vdd pin, without mismatch, with its phase against the vdd pin (run psrr_budget). The share is the part along the whole supply's phasor; the shares add up to one." ""
+        attempt "Rejection by supply path at $label" {
+            set logs [dict create]
+            foreach corner $corners {
+                dict set logs $corner [file join $runsdir psrr_budget spec psrr_budget $corner run.log]
+            }
+            list {*}[ripple_table $logs $frequency] "" \
+                "Ripple at out in mV per V at the vdd pin, without mismatch, with its phase against the vdd pin (run psrr_budget). The share is the part along the whole supply's phasor; the shares add up to one." ""
+        }
     }
 
-    set rejection [psrr_data $runsdir]
-    lassign [psrr_worst_seed $rejection] worst_lines chosen
-    lappend lines "## Rejection with mismatch by block" "" {*}[psrr_table $rejection] "" \
-        "Input-referred supply rejection at 1 kHz in dB with one block's mismatch at a time, worst over $count seeds with its seed (run psrr_budget)." "" \
-        {*}$worst_lines "" \
-        "The same at the seed that is worst with every block's mismatch at each corner." ""
-    set worst_logs [dict create]
-    dict for {corner seed} $chosen {
-        dict set worst_logs $corner [dict get $rejection logs $corner $seed]
+    attempt "Rejection with mismatch by block" {
+        set rejection [psrr_data $runsdir]
+        set count [dict size [dict get $rejection tt]]
+        lassign [psrr_worst_seed $rejection] worst_lines chosen
+        list {*}[psrr_table $rejection] "" \
+            "Input-referred supply rejection at 1 kHz in dB with one block's mismatch at a time, worst over $count seeds with its seed (run psrr_budget)." "" \
+            {*}$worst_lines "" \
+            "The same at the seed that is worst with every block's mismatch at each corner." ""
     }
-    lappend lines "## Rejection by supply path at the worst seeds" "" {*}[ripple_table $worst_logs 1k] "" \
-        "Ripple at out at 1 kHz as above, with every block's mismatch, at the seeds of the table before."
+
+    attempt "Rejection by supply path at the worst seeds" {
+        set rejection [psrr_data $runsdir]
+        lassign [psrr_worst_seed $rejection] worst_lines chosen
+        set worst_logs [dict create]
+        dict for {corner seed} $chosen {
+            dict set worst_logs $corner [dict get $rejection logs $corner $seed]
+        }
+        list {*}[ripple_table $worst_logs 1k] "" \
+            "Ripple at out at 1 kHz as above, with every block's mismatch, at the seeds of the table before."
+    }
 
     set channel [open $output w]
     puts $channel [join $lines \n]
     close $channel
+
+    foreach entry $match_figures {
+        puts [format "rejection at 1 kHz, %s: psrr bench %.2f dB, budget %.2f dB" {*}$entry]
+    }
+    if {[llength $misses]} {
+        lappend failures "budget: the rejection misses the psrr bench by more than $match_db dB at\n[join $misses \n]"
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,12 +1,5 @@
-# Variants of the top-level netlist for the error-budget benches, written into build/
+# Variants of the readout netlist for the error-budget benches
 # usage: tclsh scripts/variant_netlist.tcl split|masked OUTPUT
-#   split   every block takes vdd through a 0 V source of its own,
-#           vsupply_<instance>, so that ripple can reach one block at a time
-#   masked  as split, and every block sits in a wrapper whose mc_mm_switch is
-#           a parameter mm_<instance> of the top cell, so that mismatch can be
-#           kept on one block at a time
-# Cores that only place leaves are opened into their leaves, because a drawn
-# core is extracted flat and its blocks could no longer be told apart.
 
 lassign $argv mode output
 if {$mode ni {split masked} || $output eq "" || [llength $argv] != 2} {
@@ -14,13 +7,14 @@ if {$mode ni {split masked} || $output eq "" || [llength $argv] != 2} {
     exit 2
 }
 set source netlist/heron_readout.spice
-set cores {cal build/cells/cal_core.spice}
+set top heron_readout
 
 proc fail {message} {
     puts stderr "variant_netlist: $message"
     exit 1
 }
 
+# READING
 # Lines of a netlist with continuations joined
 proc read_lines {path} {
     if {[catch {open $path r} channel]} {
@@ -39,125 +33,138 @@ proc read_lines {path} {
     return $lines
 }
 
-# Ports and lines of one subcircuit
-proc subcircuit {lines cell path} {
-    set inside 0
-    set body {}
-    foreach line $lines {
-        if {[regexp "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
-            set inside 1
-            continue
-        }
-        if {$inside && [string match -nocase .ends* $line]} {
-            return [list $ports $body]
-        }
-        if {$inside} {
+# Every subcircuit of a netlist and of the files it includes, as a dict of
+# cell and {ports body}
+proc read_levels {path {levels {}}} {
+    set inside ""
+    foreach line [read_lines $path] {
+        if {$inside eq "" && [regexp -nocase {^\.include\s+(\S+)} $line -> included]} {
+            set levels [read_levels [string trim $included {"'}] $levels]
+        } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> cell ports]} {
+            set inside [string tolower $cell]
+            set body {}
+        } elseif {$inside ne "" && [regexp -nocase {^\.ends} $line]} {
+            dict set levels $inside [list $ports $body]
+            set inside ""
+        } elseif {$inside ne ""} {
             lappend body $line
         }
     }
-    fail "no subcircuit $cell in $path"
+    if {$inside ne ""} {
+        fail "$inside in $path has no .ends"
+    }
+    return $levels
 }
 
-# LEAVES OF A CORE
-# Each leaf keeps its instance name without the x; the core's inner nets take
-# the core's name as a prefix.
-proc open_core {name nodes cell path} {
-    lassign [subcircuit [read_lines $path] $cell $path] ports body
-    if {[llength $ports] != [llength $nodes]} {
-        fail "x$name has [llength $nodes] nodes, $cell in $path has [llength $ports] ports"
+# An instance line as {name nodes cell parameters}, or {} for any other line
+proc instance {line} {
+    if {![regexp -nocase {^x(\S+)\s+(.*)$} $line -> name rest]} {
+        return {}
     }
-    set map [dict create]
-    foreach port $ports node $nodes {
-        dict set map $port $node
+    set words [regexp -all -inline {\S+} $rest]
+    set first [lsearch -regexp $words =]
+    if {$first < 0} {
+        set first [llength $words]
     }
-    set leaves {}
+    if {$first < 2} {
+        fail "cannot read instance x$name: $line"
+    }
+    return [list [string tolower $name] [lrange $words 0 $first-2] [string tolower [lindex $words $first-1]] \
+        [lrange $words $first end]]
+}
+
+# VARIANT OF ONE LEVEL
+# Blocks are the instances of cells that the netlists do not define, so a
+# drawn core stays one block and is simulated as the psrr bench simulates it.
+# A block on vdd takes it from a port vdd_<block>, which every level above
+# passes up to a 0 V source of its own in the top cell. Returns the level's
+# blocks and its blocks on vdd.
+proc level_variant {cell} {
+    global levels mode wrappers text
+    lassign [dict get $levels $cell] ports body
+    set lines {}
+    set blocks {}
+    set supplied {}
     foreach line $body {
-        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
+        set item [instance $line]
+        if {![llength $item]} {
+            if {[regexp -nocase {^[a-wyz]} $line] && "vdd" in [lrange [regexp -all -inline {\S+} [string tolower $line]] 1 end]} {
+                fail "$cell holds a device on vdd outside any block: $line"
+            }
+            lappend lines $line
             continue
         }
-        if {![regexp {^x(\S+)\s+(.*)$} $line -> leaf rest]} {
-            fail "$cell in $path holds more than instances: $line"
+        lassign $item name nodes child parameters
+        if {[dict exists $levels $child]} {
+            lassign [level_variant $child] child_blocks child_supplied
+            set index [lsearch -exact [lindex [dict get $levels $child] 0] vdd]
+            if {[llength $child_supplied] && ($index < 0 || [lindex $nodes $index] ne "vdd")} {
+                fail "x$name in $cell does not take its vdd from vdd"
+            }
+            set extra [lmap block $child_supplied {string cat vdd_ $block}]
+            set switches [lmap block $child_blocks {string cat mm_ $block = "{mm_$block}"}]
+            lappend lines [join [list x$name {*}$nodes {*}$extra ${child}_$mode \
+                {*}[expr {$mode eq "masked" ? $switches : {}}] {*}$parameters]]
+            lappend blocks {*}$child_blocks
+            lappend supplied {*}$child_supplied
+            continue
         }
-        set leaf_nodes [lmap net [lrange $rest 0 end-1] {
-            expr {[dict exists $map $net] ? [dict get $map $net] : "${name}_$net"}
-        }]
-        lappend leaves [list $leaf $leaf_nodes [lindex $rest end]]
+
+        lappend blocks $name
+        if {"vdd" in $nodes} {
+            set nodes [lmap node $nodes {expr {$node eq "vdd" ? "vdd_$name" : $node}}]
+            lappend supplied $name
+        }
+        if {$mode eq "split"} {
+            lappend lines [join [list x$name {*}$nodes $child {*}$parameters]]
+            continue
+        }
+
+        # one wrapper for each cell, and for each block whose instance
+        # carries parameters of its own (a kit device)
+        set wrapper [expr {[llength $parameters] ? "${child}_${name}_masked" : "${child}_masked"}]
+        if {![dict exists $wrappers $wrapper]} {
+            set pins {}
+            for {set index 1} {$index <= [llength $nodes]} {incr index} {
+                lappend pins pin$index
+            }
+            dict set wrappers $wrapper [list ".subckt $wrapper $pins mc_mm_switch=0" \
+                [join [list xblock {*}$pins $child {*}$parameters]] ".ends $wrapper"]
+        }
+        lappend lines "x$name $nodes $wrapper mc_mm_switch=\{mm_$name\}"
     }
-    if {![llength $leaves]} {
-        fail "$cell in $path places no instances"
+
+    if {$cell eq $::top} {
+        set sources [lmap block $supplied {string cat vsupply_ $block " vdd_" $block " vdd dc 0 ac 0"}]
+        set lines [list {*}$sources {*}$lines]
+        set header [list .subckt ${cell}_$mode {*}$ports]
+    } else {
+        set header [list .subckt ${cell}_$mode {*}$ports {*}[lmap block $supplied {string cat vdd_ $block}]]
     }
-    return $leaves
+    if {$mode eq "masked"} {
+        lappend header {*}[lmap block $blocks {string cat mm_ $block =0}]
+    }
+    lappend text [join $header] {*}$lines ".ends ${cell}_$mode"
+    return [list $blocks $supplied]
 }
 
 # TOP CELL
-lassign [subcircuit [read_lines $source] heron_readout $source] header lines
-set items {}
-foreach line $lines {
-    if {![regexp {^x(\S+)\s+(.*)$} $line -> name rest]} {
-        lappend items [list line $line]
-        continue
-    }
-    set nodes [lrange $rest 0 end-1]
-    set cell [lindex $rest end]
-    if {[dict exists $cores $name]} {
-        lappend items [list line "* x$name, $cell opened into its leaves"]
-        foreach leaf [open_core $name $nodes $cell [dict get $cores $name]] {
-            lappend items [list block {*}$leaf]
-        }
-    } else {
-        lappend items [list block $name $nodes $cell]
-    }
+set levels [read_levels $source]
+if {![dict exists $levels $top]} {
+    fail "no subcircuit $top in $source"
 }
-set names {}
-foreach item $items {
-    if {[lindex $item 0] eq "block"} {
-        lappend names [lindex $item 1]
-    }
-}
-if {![llength $names]} {
-    fail "no blocks in heron_readout of $source"
-}
-if {[llength [lsort -unique $names]] != [llength $names]} {
-    fail "two blocks share a name: [lsort $names]"
-}
-
-# VARIANT
-set body {}
 set wrappers [dict create]
-foreach item $items {
-    if {[lindex $item 0] eq "line"} {
-        lappend body [lindex $item 1]
-        continue
-    }
-    lassign $item kind name nodes cell
-    if {"vdd" in $nodes} {
-        set nodes [lmap node $nodes {expr {$node eq "vdd" ? "vdd_$name" : $node}}]
-        lappend body "vsupply_$name vdd_$name vdd dc 0 ac 0"
-    }
-    if {$mode eq "split"} {
-        lappend body "x$name $nodes $cell"
-        continue
-    }
-    if {![dict exists $wrappers $cell]} {
-        set pins {}
-        for {set index 1} {$index <= [llength $nodes]} {incr index} {
-            lappend pins pin$index
-        }
-        dict set wrappers $cell [list ".subckt ${cell}_masked $pins mc_mm_switch=0" \
-            "xblock $pins $cell" ".ends ${cell}_masked"]
-    }
-    lappend body "x$name $nodes ${cell}_masked mc_mm_switch=\{mm_$name\}"
+set text {}
+lassign [level_variant $top] blocks supplied
+if {![llength $blocks]} {
+    fail "no blocks in $top of $source"
+}
+if {[llength [lsort -unique $blocks]] != [llength $blocks]} {
+    fail "two blocks share a name: [lsort $blocks]"
 }
 
-set text [list "* Generated by scripts/variant_netlist.tcl $mode from $source; do not edit"]
-if {$mode eq "split"} {
-    lappend text ".subckt heron_readout_split $header" {*}$body ".ends heron_readout_split"
-} else {
-    set parameters [lmap name $names {string cat mm_ $name =0}]
-    lappend text {*}[concat {*}[dict values $wrappers]]
-    lappend text ".subckt heron_readout_masked $header $parameters" {*}$body ".ends heron_readout_masked"
-}
+set header [list "* Generated by scripts/variant_netlist.tcl $mode from $source; do not edit"]
 file mkdir [file dirname $output]
 set channel [open $output w]
-puts $channel [join $text \n]
+puts $channel [join [list {*}$header {*}[concat {*}[dict values $wrappers]] {*}$text] \n]
 close $channel

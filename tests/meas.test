@@ -121,6 +121,18 @@ test noise-blocks {devices sum in power under their block, without their own lin
     lmap {block value} [noise::blocks $totals] {list $block [format %.4g $value]}
 } -result {{xsens_a 0.003} {xcore 0.005} {xtrim 0.002236}}
 
+# The same under the partition levels: xcore 5 mV, cal_core's two leaves
+# 1 and 2 mV under xcal, bias_ref 0.6 and 0.8 mV, and the leg switch, a kit
+# device placed directly in the shared core.
+test noise-blocks-levels {blocks are found below the zone and the shared core} -body {
+    set totals [noise::read_totals [file join $cases noise_blocks_zone.txt]]
+    lsort -index 0 [lmap {block value} [noise::blocks $totals] {list $block [format %.4g $value]}]
+} -result {{xcal 0.002236} {xcore 0.005} {xleg 1e-05} {xref 0.001} {xsens_a 0.003}}
+
+test noise-blocks-clash {one block name under two levels fails} -body {
+    noise::blocks [noise::read_totals [file join $cases noise_blocks_clash.txt]]
+} -returnCodes error -result {noise: block xcore lies under both xdut.xzone.xcore and xdut.xshared.xcore}
+
 test noise-blocks-empty {totals with no device fail} -body {
     noise::blocks [dict create onoise_total 1e-3]
 } -returnCodes error -match glob -result {*no device noise*}
