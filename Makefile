@@ -134,23 +134,29 @@ loop-mismatch: all
 	tclsh scripts/record.tcl $(RUNS) loop_mismatch
 
 # Long records of the model with heron_seq at fast_hot, one after another,
-# about 100 minutes of CPU in all, on the parameters that the model bench
-# measures at fast_hot
+# about 120 minutes of CPU in all, on the parameters that the model bench
+# measures at fast_hot; then the full CAL from a far start on transistors,
+# on the kit header and cells of that model bench run
 FAST_HOT_PARAMS := build/runs/model_fast_hot/spec/model/fast_hot/model_params.spice
+FAST_HOT_HEADER := build/runs/model_fast_hot/spec/model/fast_hot/corner.spice
 records: all
 	signoff sim signoff/heron.toml model --corner fast_hot --out build/runs/model_fast_hot
 	tclsh scripts/model_records.tcl $(RUNS) --params $(FAST_HOT_PARAMS) --plot doc/img/model_record_fast_hot.png
+	tclsh scripts/record.tcl $(RUNS) far_start --header $(FAST_HOT_HEADER)
 
 # ERROR BUDGET
 # Netlist variants of the top cell: each block on a supply of its own, and in
-# the masked one its mismatch behind a switch too; cal_core is opened into its
-# leaves.
+# the masked one its mismatch behind a switch too. A block is an instance of a
+# cell that the netlists leave to signoff, so a drawn core stays whole and is
+# simulated from its extraction, as in the psrr bench. budget.tcl fails if its
+# rejection misses the psrr bench's by more than 1 dB at a corner or seed.
 VARIANTS := build/netlist/heron_readout_split.spice build/netlist/heron_readout_masked.spice
-build/netlist/heron_readout_%.spice: netlist/heron_readout.spice build/cells/cal_core.spice scripts/variant_netlist.tcl
+build/netlist/heron_readout_%.spice: netlist/heron_readout.spice netlist/heron_zone.spice netlist/shared_core.spice scripts/variant_netlist.tcl
 	tclsh scripts/variant_netlist.tcl $* $@
 
 budget: all $(VARIANTS)
 	tclsh scripts/record.tcl $(RUNS) budget
+	signoff sim signoff/heron.toml psrr --corner tt,slow_cold,fast_hot --samples 20 --out build/runs/psrr
 	tclsh scripts/budget.tcl build/runs $(RUNS)/budget.md
 
 # DATASHEET CURVES

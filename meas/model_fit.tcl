@@ -137,6 +137,24 @@ proc modelfit::hold_leakage {point_1 point_2 mismatch} {
     return [leak_line {*}$lines]
 }
 
+# HOLD MOVE
+# The miss of the model's signed move of out over a hold against the
+# transistors', in percent of its allowance: the larger of share of the
+# transistors' move and floor (mV). A move of the wrong sign misses by more
+# than twice the allowance.
+proc modelfit::move_miss {readout model {share 0.25} {floor 3.0}} {
+    foreach value [list $readout $model] {
+        if {![string is double -strict $value]} {
+            error "modelfit: hold move '$value' is not a number"
+        }
+    }
+    set allowance [expr {max($share * abs($readout), $floor)}]
+    if {$allowance <= 0} {
+        error "modelfit: the hold move allowance must be positive"
+    }
+    return [expr {100.0 * abs($model - $readout) / $allowance}]
+}
+
 # MODEL CARD
 # One .model line, in the order given.
 proc modelfit::card {name type parameters} {

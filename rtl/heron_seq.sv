@@ -25,6 +25,7 @@ module heron_seq (
     state_t      state;
     logic [14:0] count;          // cycles in PRESET or CAL, or since the hold edge
     logic        recal;          // recalibration CAL or its window
+    logic        full;           // CAL of 256 cycles, at power-up or once overdue
     logic        redo;           // quiet fell in the window
     logic [2:0]  code;           // interval in use
     logic        quiet_meta, quiet_sync;
@@ -72,7 +73,9 @@ module heron_seq (
     // HOLD TIMING
     // In hold, count runs from 0 at the hold edge. From one interval on a request is due
     // and tried every 1024 cycles, and from two intervals on it is overdue. The overdue
-    // count then wraps from 2P + 1023 back to 2P, which keeps the retry phase.
+    // count then wraps from 2P + 1023 back to 2P, which keeps the retry phase. A
+    // recalibration that starts overdue runs the full 256-cycle CAL, because after long
+    // motion the hold pair can sit further off than 48 cycles of slew bring back.
     logic [14:0] next;
     logic        due, retry, overdue, start;
 
@@ -88,6 +91,7 @@ module heron_seq (
             state <= StPreset;
             count <= '0;
             recal <= 1'b0;
+            full  <= 1'b1;
             redo  <= 1'b0;
             code  <= '0;
         end else begin
@@ -104,7 +108,7 @@ module heron_seq (
                 end
 
                 StCal: begin
-                    if (count == 15'(recal ? RecalCycles - 1 : CalCycles - 1)) begin
+                    if (count == 15'(full ? CalCycles - 1 : RecalCycles - 1)) begin
                         state <= StHold;
                         count <= '0;
                     end else begin
@@ -126,6 +130,7 @@ module heron_seq (
                         state <= StCal;
                         count <= '0;
                         recal <= 1'b1;
+                        full  <= overdue;
                         redo  <= 1'b0;
                     end else if (overdue && retry) begin
                         count <= late;

@@ -47,8 +47,14 @@ set lna [run_deck benches/model/lna_block.sp {lna_gain lna_pole lna_out_diff}]
 set sub [run_deck benches/model/sub_block.sp {sub_gain sub_pole sub_out_offset sub_swing_low sub_swing_high}]
 set trim [run_deck benches/model/trim_block.sp {trim_steer_min trim_steer_max trim_steer_0 trim_g array_b_current array_gm}]
 set cal [run_deck benches/model/cal_block.sp {cal_charge_min cal_charge_max cal_g_into_hold preset_g hold_c}]
-set readout [run_deck benches/model/readout_block.sp {readout_gain_2hz readout_bw_khz readout_supply
-    leak_hold_diff_2 leak_p_2 leak_n_2 leak_hold_diff_-2 leak_p_-2 leak_n_-2}]
+set readout [run_deck benches/model/readout_block.sp {readout_gain_2hz readout_bw_khz readout_phase_10k_deg
+    readout_supply leak_hold_diff_2 leak_p_2 leak_n_2 leak_hold_diff_-2 leak_p_-2 leak_n_-2}]
+
+# The transistor hold and the model's run over the same length
+set hold_seconds 0.5
+set hold_settings [list t_hold=$hold_seconds]
+set hold [run_deck benches/model/hold_block.sp {hold_move_mv_2 hold_move_mv_-2} \
+    [dict create settings $hold_settings]]
 
 # PARAMETERS
 dict with lna {}
@@ -96,8 +102,9 @@ foreach {key value} $parameters {
 
 # MODEL RUNS
 set card [dict create params [file join $rundir model_params.spice]]
-set held [run_deck benches/model/held.sp {model_gain_2hz_db model_bw_khz model_noise_uv} $card]
-set calibration [run_deck benches/model/model_calibrate.sp {model_cal_error_mv model_drift_mv} $card]
+set held [run_deck benches/model/held.sp {model_gain_2hz_db model_bw_khz model_phase_10k_deg model_noise_uv} $card]
+set calibration [run_deck benches/model/model_calibrate.sp {model_cal_error_mv model_drift_mv
+    model_hold_move_mv_2 model_hold_move_mv_-2} [dict merge $card [dict create settings $hold_settings]]]
 
 set readout_db [expr {20 * log10($readout_gain_2hz)}]
 set model_db [dict get $held model_gain_2hz_db]
@@ -115,12 +122,32 @@ put model_bw_khz $model_bw
 set bw_error [expr {100 * abs($model_bw / $readout_bw_khz - 1)}]
 put bw_error_pct $bw_error
 
+# The -3 dB point hardly moves with the subtractor pole, so the phase at
+# 10 kHz is held as well.
+set model_phase [dict get $held model_phase_10k_deg]
+put phase_10k_deg $readout_phase_10k_deg
+put model_phase_10k_deg $model_phase
+put phase_error_deg [expr {abs($model_phase - $readout_phase_10k_deg)}]
+
 # every calibration and drift figure of the model log
-set text [text::slurp [file join $rundir calibrate run.log] "model bench"]
+set text [text::slurp [file join $rundir model_calibrate run.log] "model bench"]
 foreach line [split $text \n] {
     if {[regexp {^(model_cal_error_mv|model_drift_mv) = (\S+)$} $line -> name value]} {
         puts "$name = $value"
     }
+}
+
+# HOLD MOVE
+# Signed, so that a model drifting the wrong way fails. The miss is in percent
+# of the larger of 25% of the transistors' move and 3 mV.
+put hold_s $hold_seconds
+foreach offset {2 -2} {
+    set readout_move [dict get $hold hold_move_mv_$offset]
+    set model_move [dict get $calibration model_hold_move_mv_$offset]
+    puts "hold move at $offset mV: transistors [format %.3f $readout_move] mV, model [format %.3f $model_move] mV"
+    put readout_hold_move_mv $readout_move
+    put model_hold_move_mv $model_move
+    put hold_move_miss_pct [modelfit::move_miss $readout_move $model_move]
 }
 
 # MODEL RECORD

@@ -11,6 +11,7 @@ namespace eval model_records {
     variable clock_period 244.140625e-6
     variable chop_level 0.06    ;# settled pixel rise, 60 uV at the array
     variable hand_level 0.06
+    variable edge_cycles 4      ;# edge timing slack of the record's 0.5 ms rows, in clock cycles
 }
 
 # STIMULUS
@@ -32,7 +33,7 @@ proc model_records::pwl {name plus minus points} {
         } elseif {$count > 0} {
             append text " "
         }
-        append text [format "%.6g %s" $time $value]
+        append text [format "%.9g %s" $time $value]
         incr count
     }
     return "$text)"
@@ -104,11 +105,97 @@ proc model_records::records {} {
     for {set pulse 0} {$pulse <= 24} {incr pulse} {
         lappend motion_hands [expr {2.0 + 0.8 * $pulse}] [expr {$pulse < 12 ? 1 : -1}] 0.1
     }
+    # The same from 2 s to 121.2 s, so quiet stays low for 120 s. The overdue
+    # recalibration follows at 122.07 s and the next, a short one, at 125.64 s.
+    set long_hands {}
+    for {set pulse 0} {$pulse < 150} {incr pulse} {
+        lappend long_hands [expr {2.0 + 0.8 * $pulse}] [expr {$pulse < 75 ? 1 : -1}] 0.1
+    }
     return [list \
         interval7 7 $minute_chops $minute_hands 60 \
         interval1 1 $minute_chops $minute_hands 60 \
         hand_at_recal 1 {} [list [recalibration_start 2] 1 1e-4] 2.5 \
-        motion_20s 7 {} $motion_hands 26]
+        motion_20s 7 {} $motion_hands 26 \
+        motion_120s 7 {} $long_hands 126]
+}
+
+# OVERDUE RECALIBRATION
+# Each recalibration that starts more than two intervals after the hold edge
+# before it, with its CAL length, when ready rises against its hold edge, the
+# held error after it (V, empty if ready never rises there with no input) and
+# the CAL length of the recalibration after it (empty if none). The lengths
+# are in clock cycles.
+proc model_records::overdue {rows interval} {
+    variable clock_period
+    set holds [record::edges $rows cal fall]
+    set rises [record::edges $rows cal rise]
+    set ready_rises [record::edges $rows ready rise]
+    set late [expr {2 * 0.5 * $interval}]
+
+    set found {}
+    set previous {}
+    foreach hold $holds {
+        if {$previous ne ""} {
+            set start {}
+            foreach rise $rises {
+                if {$rise > $previous && $rise < $hold} {
+                    set start $rise
+                }
+            }
+            if {$start ne "" && $start - $previous > $late} {
+                set ready {}
+                foreach rise $ready_rises {
+                    if {$rise > $start} {
+                        set ready $rise
+                        break
+                    }
+                }
+                set next {}
+                set index [lsearch -exact -real $holds $hold]
+                foreach rise $rises {
+                    if {$rise > $hold} {
+                        set next_hold [lindex $holds [expr {$index + 1}]]
+                        if {$next_hold ne ""} {
+                            set next [expr {($next_hold - $rise) / $clock_period}]
+                        }
+                        break
+                    }
+                }
+                lappend found [dict create start $start \
+                    cycles [expr {($hold - $start) / $clock_period}] \
+                    ready_after [expr {$ready eq "" ? "" : $ready - $hold}] \
+                    error [record::held_error $rows [list $hold]] next_cycles $next]
+            }
+        }
+        set previous $hold
+    }
+    return $found
+}
+
+# Failures of an overdue recalibration: a CAL shorter than 256 cycles, ready
+# before its hold edge, out outside the band after it, or a short CAL after it
+# that is not short. The record is written on a 0.5 ms grid, so each edge
+# read from it may be off by up to a row, and ready, which rises on the clock
+# edge at which cal falls, may read a fraction of a row ahead of it.
+proc model_records::overdue_failures {recalibration} {
+    variable clock_period
+    variable edge_cycles
+    set failures {}
+    dict with recalibration {}
+    if {$cycles < 256 - $edge_cycles} {
+        lappend failures [format "overdue CAL at %.4f s lasted %.1f cycles, not 256" $start $cycles]
+    }
+    if {$ready_after eq "" || $ready_after < -$edge_cycles * $clock_period} {
+        lappend failures [format "ready not after the hold edge of the overdue CAL at %.4f s" $start]
+    }
+    if {$error eq "" || $error > $record::band} {
+        lappend failures [format "out not within %.0f mV of vref after the overdue CAL at %.4f s" \
+            [expr {1000 * $record::band}] $start]
+    }
+    if {$next_cycles ne "" && abs($next_cycles - 48) > $edge_cycles} {
+        lappend failures [format "the recalibration after the overdue one lasted %.1f cycles, not 48" $next_cycles]
+    }
+    return $failures
 }
 
 # Writes record_stimulus.spice of a record into its run folder and returns
@@ -236,6 +323,36 @@ proc model_records::main {argv} {
                     }
                 }
                 append output [format "hand_entry_s = %.5f\nrecalibration_start_s = %.5f\n" $hand_entry $nearest]
+            }
+            if {$name eq "motion_120s"} {
+                if {[catch {model_records::overdue [record::read $wave] $interval} found]} {
+                    append output "failed: $found\n"
+                    set found {}
+                }
+                if {[llength $found] == 0} {
+                    set status failed
+                    append output "failed: no overdue recalibration\n"
+                }
+                foreach recalibration $found {
+                    append output [format "overdue_start_s = %.4f\noverdue_cal_cycles = %.1f\n" \
+                        [dict get $recalibration start] [dict get $recalibration cycles]]
+                    set ready_after [dict get $recalibration ready_after]
+                    if {$ready_after ne ""} {
+                        append output [format "overdue_ready_after_hold_ms = %.3f\n" [expr {1000 * $ready_after}]]
+                    }
+                    set error [dict get $recalibration error]
+                    if {$error ne ""} {
+                        append output [format "overdue_held_error_mv = %.2f\n" [expr {1000 * $error}]]
+                    }
+                    set next_cycles [dict get $recalibration next_cycles]
+                    if {$next_cycles ne ""} {
+                        append output [format "next_cal_cycles = %.1f\n" $next_cycles]
+                    }
+                    foreach failure [overdue_failures $recalibration] {
+                        set status failed
+                        append output "failed: $failure\n"
+                    }
+                }
             }
             if {![regexp {record_failures = 0\M} $output]} {
                 set status failed

@@ -1,8 +1,8 @@
 # Recorded runs of the design review, too long for CI. Each run's output,
 # failures too, is kept in doc/runs/NAME.txt with the command and commit.
-# usage: tclsh scripts/record.tcl OUTDIR [NAME|GROUP ...]
-# The groups crossings, loop_mismatch, trim_range, budget, drift_temperature and
-# recalibration name all runs of their kind.
+# usage: tclsh scripts/record.tcl OUTDIR [NAME|GROUP ...] [--header FILE] [--work DIR]
+# The groups crossings, loop_mismatch, trim_range, budget, drift_temperature,
+# recalibration and far_start name all runs of their kind.
 
 set runs {
     cal_loop_tt             {cal_loop --corner tt}
@@ -68,6 +68,17 @@ lappend group_runs drift_fast_room signoff/heron.toml {drift --corner fast_hot -
 dict set groups recalibration {readout_recal_tt}
 lappend group_runs readout_recal_tt $review {readout_recal --corner tt}
 
+# FULL CAL FROM A FAR START
+# Plain decks on the readout, run by model_deck on the kit header and cells
+# that signoff wrote for the model bench at fast_hot (--header). The first
+# starts the hold pair in the direction of the smaller slew, the second in
+# the direction that the drift bench's stated mismatch moves it.
+set deck_runs {
+    calibrate_far_start_fast_hot        {benches/calibrate_far_start.sp}
+    calibrate_far_start_drift_fast_hot  {benches/calibrate_far_start.sp --set start_shift=-0.45}
+}
+dict set groups far_start [dict keys $deck_runs]
+
 set review_only [dict create]
 foreach name [concat {*}[dict values $groups]] {
     dict set review_only $name 1
@@ -75,15 +86,29 @@ foreach name [concat {*}[dict values $groups]] {
 
 set outdir [lindex $argv 0]
 if {$outdir eq ""} {
-    puts stderr "usage: record.tcl OUTDIR \[NAME|GROUP ...\]"
+    puts stderr "usage: record.tcl OUTDIR \[NAME|GROUP ...\] \[--header FILE\] \[--work DIR\]"
     exit 2
 }
 set wanted {}
-foreach word [lrange $argv 1 end] {
-    if {[dict exists $groups $word]} {
+set header {}
+set work build/runs
+set rest [lrange $argv 1 end]
+while {[llength $rest]} {
+    set rest [lassign $rest word]
+    if {$word eq "--header"} {
+        set rest [lassign $rest header]
+    } elseif {$word eq "--work"} {
+        set rest [lassign $rest work]
+    } elseif {[dict exists $groups $word]} {
         lappend wanted {*}[dict get $groups $word]
     } else {
         lappend wanted $word
+    }
+}
+foreach name $wanted {
+    if {[dict exists $deck_runs $name] && ($header eq "" || ![file readable $header])} {
+        puts stderr "record: $name needs the model bench's corner header (--header FILE), got '$header'"
+        exit 2
     }
 }
 file mkdir $outdir
@@ -100,18 +125,32 @@ foreach {name arguments} $runs {
     lappend all $name signoff/heron.toml $arguments
 }
 lappend all {*}$group_runs
+foreach {name arguments} $deck_runs {
+    lappend all $name {} $arguments
+}
 
 set failed 0
 foreach {name config arguments} $all {
     if {[llength $wanted] ? $name ni $wanted : [dict exists $review_only $name]} {
         continue
     }
-    set command [concat signoff sim $config $arguments --out build/runs/$name]
+    if {$config eq ""} {
+        set rest [lassign $arguments deck]
+        set command [concat tclsh scripts/model_deck.tcl $deck [file join $work $name] --header $header $rest]
+    } else {
+        set command [concat signoff sim $config $arguments --out [file join $work $name]]
+    }
     puts "run $name: $command"
     set status ok
     if {[catch {exec {*}$command 2>@1} output]} {
         set status failed
         incr failed
+    }
+
+    # a deck's log keeps only its figures and errors
+    if {$config eq ""} {
+        set lines [lsearch -all -inline -regexp [split $output \n] {^\w+ = |^error|Error|Total analysis time}]
+        set output [join $lines \n]
     }
     set channel [open [file join $outdir $name.txt] w]
     puts $channel "command: $command"

@@ -38,13 +38,13 @@ module heron_seq_reset_tb;
                              $realtime / 1e3, preset, cal, ready);
                 unknown_outputs++;
             end
-            if (^{dut.state, dut.count, dut.recal, dut.redo, dut.code} === 1'bx
+            if (^{dut.state, dut.count, dut.recal, dut.full, dut.redo, dut.code} === 1'bx
                     || ^{dut.quiet_meta, dut.quiet_sync} === 1'bx
                     || ^{dut.interval_meta, dut.interval_sync, dut.interval_last} === 1'bx) begin
                 if (unknown_state == 0)
-                    $display({"unknown state at %0.3f ms: state %b count %b recal %b redo %b code %b",
+                    $display({"unknown state at %0.3f ms: state %b count %b recal %b full %b redo %b code %b",
                               " quiet %b%b interval %b %b %b"},
-                             $realtime / 1e3, dut.state, dut.count, dut.recal, dut.redo, dut.code,
+                             $realtime / 1e3, dut.state, dut.count, dut.recal, dut.full, dut.redo, dut.code,
                              dut.quiet_meta, dut.quiet_sync,
                              dut.interval_meta, dut.interval_sync, dut.interval_last);
                 unknown_state++;

@@ -199,8 +199,18 @@ module heron_seq_tb;
         quiet = 1'b1;
         wait_cal_rise(Retry, "overdue");
         check_equal(cal_rise, due + 2 * Step + 2 * Retry, "overdue: recalibration at the next retry");
-        wait_cal_fall(100, "overdue");
+        rises = ready_rises;
+        wait_cal_fall(300, "overdue");
+        check_equal(cal_fall - cal_rise, 256, "overdue: full CAL length");
+        check_equal(ready_rises - rises, 1, "overdue: ready rises once");
         check_equal(ready_rise, cal_fall, "overdue: ready back at the hold edge");
+
+        // A recalibration that is due but not overdue stays short.
+        hold = cal_fall;
+        wait_cal_rise(2 * Step + 100, "after overdue");
+        check_equal(cal_rise, hold + 2 * Step, "after overdue: recalibration one interval on");
+        wait_cal_fall(100, "after overdue");
+        check_equal(cal_fall - cal_rise, 48, "after overdue: short CAL length");
 
         // REPEAT WINDOW
         // quiet falls 2000 cycles after a recalibration's hold edge, inside the window,
@@ -255,7 +265,9 @@ module heron_seq_tb;
         wait_cal_rise(Retry + 100, "change while overdue");
         check_equal(ready_rises - rises, 0, "change while overdue: ready stays low");
         check_equal(cal_rise, change + Accept + Retry, "change while overdue: retry from the change");
-        wait_cal_fall(100, "change while overdue");
+        wait_cal_fall(300, "change while overdue");
+        check_equal(cal_fall - cal_rise, 256, "change while overdue: full CAL length");
+        check_equal(ready_rise, cal_fall, "change while overdue: ready at the hold edge");
 
         // A one-cycle 0 on the way from 3 to 4 while overdue is not taken.
         change = cycle;

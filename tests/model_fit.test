@@ -124,6 +124,28 @@ test hold-leak-garbled {a word in place of a current fails} -body {
     modelfit::hold_leakage {0.2 40e-15 nan-ish} {-0.1 10e-15 10e-15} 0
 } -returnCodes error -match glob -result {*'nan-ish' is not a number}
 
+# HOLD MOVE
+# Allowance 4.5 mV for a transistor move of -18 mV, and the 3 mV floor for -2 mV
+test move-miss {a model 2 mV past the transistors misses by 2 of 4.5 mV} -body {
+    format %.2f [modelfit::move_miss -18.0 -20.0]
+} -result 44.44
+
+test move-miss-sign {a move of the wrong sign misses by eight allowances} -body {
+    format %.2f [modelfit::move_miss -18.0 18.0]
+} -result 800.00
+
+test move-miss-floor {a small move is judged against 3 mV} -body {
+    format %.2f [modelfit::move_miss -2.0 -4.0]
+} -result 66.67
+
+test move-miss-half {a model that moves half as far misses by two allowances} -body {
+    format %.2f [modelfit::move_miss 20.0 10.0]
+} -result 200.00
+
+test move-miss-garbled {a word in place of a move fails} -body {
+    modelfit::move_miss -18.0 {}
+} -returnCodes error -match glob -result {*hold move '' is not a number}
+
 # MODEL CARD
 test card-line {parameters in order} -body {
     modelfit::card m heron_readout {a1 49.876543 g_cal 1.5e-9}

@@ -51,6 +51,11 @@ meas ac bw when gband=g3db fall=1
 let bw_khz = bw / 1000
 echo "model_bw_khz = $&bw_khz"
 
+* PHASE AT 10 KHZ, where the subtractor pole adds about 15 degrees
+let phase = 180 / pi * cph(v(out) / (v(sens_a) - v(sens_b)))
+meas ac phase_10k find phase at=10k
+echo "model_phase_10k_deg = $&phase_10k"
+
 * INPUT NOISE
 * The arrays make device noise of their own, which the readout figure leaves
 * out, so only the model's two sources are referred to the input. ngspice 45

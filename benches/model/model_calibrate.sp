@@ -1,4 +1,4 @@
-* calibrate: the model from power-up at +2 mV and -2 mV of offset, then 0.5 s of hold
+* calibrate: the model from power-up at +2 mV and -2 mV of offset, then t_hold of hold
 * The run folder holds model_params.spice, and the corner's kit models and
 * standard cells come after the title (scripts/model_deck.tcl). Two models
 * share the supply and the sequencer, so one transient serves both signs.
@@ -7,6 +7,9 @@
 .include benches/lib/sources.spice
 .include benches/model/sequencer_direct.spice
 .include benches/lib/power_up_supply.spice
+
+.param t_hold=0.5
+.csparam t_hold_run={t_hold}
 
 * POWER-UP SEQUENCER, quiet and interval low
 xsupply vsrc vdd 0 supply
@@ -37,22 +40,27 @@ vtemp_b temp_b 0 dc 0
 pre_osdi $ROOT/build/model/heron_readout.osdi
 set num_threads=1
 save v(out) v(vref) v(out2) v(vref2) v(cal)
-tran 200u 0.58 0 1m
+let t_run = 0.08 + t_hold_run
+tran 200u $&t_run 0 1m
 
 meas tran t_cal_fall when v(cal)=0.9 fall=1
 let t_check = t_cal_fall + 1m
-let t_end = t_cal_fall + 501m
+let t_end = t_check + t_hold_run
 let out_a = v(out) - v(vref)
 let out_b = v(out2) - v(vref2)
 let failed = 0
-foreach model out_a out_b
-  let error = {$model}
+* each model's signed move carries its offset in mV in its name
+foreach offset 2 -2
+  let plus = ($offset + 2) / 4
+  let error = plus * out_a + (1 - plus) * out_b
   meas tran error_check find error at=t_check
   meas tran error_end find error at=t_end
   let cal_error = 1000 * abs(error_check)
-  let drift = 1000 * abs(error_end - error_check)
+  let move = 1000 * (error_end - error_check)
+  let drift = abs(move)
   echo "model_cal_error_mv = $&cal_error"
   echo "model_drift_mv = $&drift"
+  echo "model_hold_move_mv_$offset = $&move"
   if cal_error > 30
     let failed = 1
   end

@@ -49,6 +49,11 @@ meas ac bw when gband=g3db fall=1
 let bw_khz = bw / 1000
 echo "readout_bw_khz = $&bw_khz"
 
+* PHASE AT 10 KHZ, where the subtractor pole adds about 15 degrees
+let phase = 180 / pi * cph(v(out) / (v(sens_a) - v(sens_b)))
+meas ac phase_10k find phase at=10k
+echo "readout_phase_10k_deg = $&phase_10k"
+
 * NOISE DENSITY, TOTAL AND BY DEVICE
 * as in the noise bench: cal high with each hold node held in the band by 1 F
 alter chold_p capacitance = 1
