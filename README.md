@@ -3,7 +3,8 @@
 Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-infrared intruder sensor. Two thermal-transistor (TMOS) arrays are biased by cascoded mirrors, and an instrumentation amplifier takes their difference to the output 1000 times larger (60 dB over 0.5 to 5 Hz), centred on vref. A calibration loop trims the bias current of array A around a mid-scale pedestal until the output sits on vref, then opens its switches and holds the correction on MIM capacitors, so either sign of offset is cancelled and the chopped or moving infrared signal is read from a centred output. The structure follows "CMOS-SOI-MEMS Uncooled Infrared Security Sensor With Integrated Readout" (IEEE Journal of the Electron Devices Society, 2016), Sections III and IV, budgeted for a 1.62 to 1.98 V supply, -20 to 70 C and on-chip hold capacitors.
 
 ```
- iref ─► bias_gen ─► bias currents to every block, v_mid
+ iref ─► bias_ref ─► vbp, vbc ─► zone_bias ─► bias currents of the zone
+            └──────► v_mid, cal_ota's leg (on while cal is high)
 
           array_bias            lna_fb (R1a R2 R1b)
  sens_a ──┬─(1 uA)──► lna A ─► out_a ─┐
@@ -11,7 +12,7 @@ Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-i
  sens_b ──┼─(1 uA)──► lna B ─► out_b ─┘                     │
  (TMOS B) │                                                 │
           │  fix_a = I_ped + G_T·(hold_p - hold_n)          │
-          ├◄─ trim_gm ◄─ hold_p, hold_n ◄─ cal_hold ◄─ cal_ota ◄─ out, vref
+          ├◄─ trim_gm ◄─ hold_p, hold_n ◄─ cal_hold ◄─ drive ◄─ cal_ota ◄─ out, vref
           │  fix_b = matched I_ped          ▲ preset, cal
           │                                 │
  clk, rst_n, quiet, interval[2:0] ─► heron_seq ─► preset, cal, ready
@@ -67,9 +68,11 @@ The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 6
 
 ## Drawn cores
 
-Two of the four cores are drawn: lna_core and cal_core. Each is a set of Magic Tcl scripts in layout/ that place the kit's device generators and draw every wire by hand, and each has its own configuration (signoff/lna_core.toml, signoff/cal_core.toml) with zero DRC errors, an LVS match and one row on the extracted core alone. bias_core, sub_core and the macro that places all four are not drawn yet and stand in signoff/pending.
+Two cores are drawn: lna_core and cal_core. Each is a set of Magic Tcl scripts in layout/ that place the kit's device generators and draw every wire by hand, and each has its own configuration (signoff/lna_core.toml, signoff/cal_core.toml) with zero DRC errors, an LVS match and one row on the extracted core alone. bias_core, sub_core, shared_core and the macro that places them are not drawn yet and stand in signoff/pending.
 
 A project check, `make centroid`, flattens and extracts each core in Magic and fails unless every matched group shares its centroid within a tenth of its unit pitch. A group that misses stands in signoff/pending as `centroid:CORE:GROUP` and is printed as a miss.
+
+A second project check, `make symmetry`, extracts cal_core flat and compares each net's coupling to hold_p with its coupling to hold_n, summing the switches' twin nets, and the junction area and perimeter on the two nodes. It fails beyond 780 aF of coupling, the difference that moves out by 1 mV at fast_hot for a net that steps the full supply, or beyond 0.08 um2 and 0.25 um of junction, a tenth of the leakage mismatch that fails cal_drift. The drawn core gives 143.8 aF at worst, on the switches' sources, and equal junctions.
 
 ### lna_core
 
@@ -84,12 +87,12 @@ lna_core holds both LNAs and the shared feedback string. It is drawn by layout/l
 
 ### cal_core
 
-cal_core holds cal_ota, cal_hold with both 20 pF hold capacitors, and trim_gm. It is drawn by layout/cal_core.tcl from the leaf scripts layout/cal_ota.tcl, layout/cal_hold.tcl and layout/trim_gm.tcl. The core is 530 x 119.4 um (63,311 um2).
+cal_core holds cal_hold with both 20 pF hold capacitors, and trim_gm. It is drawn by layout/cal_core.tcl from the leaf scripts layout/cal_hold.tcl and layout/trim_gm.tcl. cal_ota moved to the shared core, which is not drawn yet, and its script layout/cal_ota.tcl waits for it. The core is 529.8 x 112.5 um (59,602 um2).
 
 - Each hold capacitor is four 50 x 50 um cap_mim_m3_1 units, interleaved with the other's in one row (A B B A B A A B) between two 4 um dummy strips. The hold node is the top plate on metal4, the bottom plate is vss, and nothing is drawn under the array.
-- hold_p and hold_n run on metal4 buses between vss shields over a vss metal3 sheet; preset and cal never cross them. Their extracted wiring is 1113.6 and 1112.5 fF.
-- The two T-switches are mirror twins about the core's centre line in one n-well, with equal junctions on the hold nodes (ad 0.1218 um2, pd 1.42 um), each under vss metal3. Being mirror twins, they miss the centroid check by 2.2 pitches, which signoff/pending lists.
-- trim_gm's pair is A B B A with dummies, its three tails share one centroid in a row of fifteen slots, and cal_hold's output mirrors and class-AB pair and cal_ota's pair are interleaved the same way. fix_a and fix_b leave as parallel metal3 lines of equal length.
+- hold_p and hold_n run on metal4 buses between vss shields over a vss metal3 sheet, and preset and cal never cross them. Their extracted capacitance to vss is 1109.9 and 1108.6 fF.
+- The two T-switches are mirror twins about the core's centre line in one n-well, with equal junctions on the hold nodes (0.1218 um2 and 1.42 um for each diffusion type). The symmetry check below judges them on the extraction.
+- cal_hold's replica, push, pull and output mirrors and its class-AB pair, and trim_gm's pair and tails are interleaved with dummies, each sharing one centroid. fix_a and fix_b leave as parallel metal3 lines of equal length.
 
 ![cal_core layout](doc/img/cal_core_layout.png)
 
@@ -97,10 +100,10 @@ cal_core holds cal_ota, cal_hold with both 20 pF hold capacitors, and trim_gm. I
 
 | command | what it does |
 |---|---|
-| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer, the model and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; about 15 minutes from a fresh clone |
-| `make test` | checks the tools, builds everything, runs the tcltest suites and the centroid check, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending; about 30 minutes on 8 cores |
+| `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer, the model and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; a few minutes from a fresh clone |
+| `make test` | checks the tools, builds everything, runs the tcltest suites, the netlist check of heron_zone and shared_core, and the centroid and symmetry checks, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending; about 30 minutes on 8 cores |
 
-`make layout` writes the .mag and .gds files of lna_core, lna_core_loop and cal_core into build/layout in a few seconds, and `make layout-png` redraws the two layout pictures from them. `make centroid` runs the centroid check on both drawn cores. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners, rejection with mismatch on one block at a time over 20 seeds) in about 7 minutes on 8 cores. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, about 100 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
+`make layout` writes the .mag and .gds files of lna_core, lna_core_loop and cal_core into build/layout in a few seconds, and `make layout-png` redraws the two layout pictures from them. `make centroid` runs the centroid check on both drawn cores, `make symmetry` the hold-node symmetry check on cal_core, and `make netlist-check` fails on any net of heron_zone or shared_core with a single connection. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners, rejection with mismatch on one block at a time over 20 seeds), then runs the psrr bench at the same corners and seeds and fails unless the budget's rejection at 1 kHz meets it within 1 dB, in about 80 minutes of CPU. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, and then the full CAL from a far start on transistors, about 120 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
 
 ## Ports
 
@@ -113,6 +116,15 @@ cal_core holds cal_ota, cal_hold with both 20 pF hold capacitors, and trim_gm. I
 | out | output, 1000 x (sens_a - sens_b) around vref, into 10 pF |
 | preset | high: both hold nodes are tied to v_mid |
 | cal | high: the calibration loop drives hold_p; low with preset low: hold |
+
+heron_readout (netlist/heron_readout.spice) places one zone beside the shared core, which a four-zone sensor will share between its zones.
+
+| cell | holds | ports |
+|---|---|---|
+| heron_zone (netlist/heron_zone.spice) | zone_bias, array_bias, lna_core, subtractor, sub_fb, cal_core | vdd vss vbp vbc v_mid vref sens_a sens_b out drive preset cal |
+| shared_core (netlist/shared_core.spice) | bias_ref, cal_ota and the switch on its leg | vdd vss iref vref in drive v_mid vbp vbc enable |
+
+vbp and vbc are the gate lines of bias_ref's master mirror and cascode, from which zone_bias mirrors the zone's legs. drive is cal_ota's output into cal_hold. enable is cal in the one-zone readout, so cal_ota draws nothing in hold.
 
 The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. With interval = n (1 to 7) it recalibrates every 0.5·n s with a short CAL of 48 cycles, only while quiet is high, retried every 0.25 s otherwise. A recalibration followed within 0.5 s by a fall of quiet is repeated, and ready falls once a recalibration is one interval overdue. interval = 0 turns recalibration off.
 

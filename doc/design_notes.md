@@ -60,6 +60,7 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **The readout bench runs past its CPU budget under load.** It took 448 s at tt alone on the machine (`signoff sim signoff/heron.toml readout --corner tt` on the first commit's cells) but 533 to 654 s a corner in the CI runs of commits c1037ed, 82601ee and 2ed5833, where it shares the machine with the mismatch runs, against the plan's 10 minutes. The plan's fallback, the clock as an XSPICE digital oscillator, ran five times faster on calibrate but stopped at most corners with "time reversal in Icarus Shim VPI": d_cosim cannot take back a clock event when ngspice rejects the analog step after it. The clock stays an analog pulse, which places a breakpoint on each edge; edges of 1 us instead of 20 ns saved only about a quarter. This stays on the pending list. On the extracted core it took 685 to 706 s a corner in the CI run of commit 06dc082 and 874 s at tt in `make readout` from a fresh clone of commit 3730a6c, so the drawn core did not bring it under the budget. Most of that time went to the stopped clock's breakpoints, as the clock notes below explain.
 - **The clock set the readout's time steps long after it mattered.** With interval 0 no pin moves after the hold edge, so the readout and drift benches stop clk 10 ms after it. The readout at tt gave the same figures to every printed digit with the clock stopped and running to the end, in 458 against 739 s of CPU (doc/runs/readout_tt.txt and readout_clock_running_tt.txt, both on cal_core's schematic).
 - **Stopping clk did not stop its time steps.** The clock was stopped by a behavioural source that passed the pulse until t_clk_stop and gave 0 after it, but the pulse source kept its breakpoints, so ngspice still took about 14 steps at every half period to the end of the run: 364,000 of the readout's 382,840 accepted steps at tt came after the clock had stopped, at about 6 us each. The pulse now ends by its count. The readout at tt on the schematics gave the same printed figures with 20,872 steps in 25 against 307 s of CPU, and drift at fast_hot the same figures in 90.5 against 422 s (`signoff sim ... --schematic -j 1` on both clock sources, with the rest of the tree alike).
+- **The noise bench fell back to a transient op once cal_ota's leg was switched.** With the leg cut in hold, every node of cal_ota carries only leakage, and the op inside .noise failed gmin and source stepping at tt and slow_cold, which the post script refuses. With the leg forced on, or with `.option itl1=1000`, true gmin stepping completes; the bench takes the second, since the leg is off in the real held state. The figures came back unchanged (0.8526, 0.7823 and 0.9305 uV). `.option rshunt=1e12` also converged but moved out by 4 mV, and a .nodeset of cal_ota's nodes did not help.
 - **noise read the spectral plot instead of the totals.** Plot numbers are shared between analyses in one run (here noise2 was the spectra and noise3 the totals). The bench prints the current plot right after the analysis, which is the integrated one.
 
 ## Drawn core
@@ -104,3 +105,6 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **A recorded run in a clean work tree stopped at once.** heron.toml loads the model's OSDI for every bench, so even a transistor-only run needs `make model` first. The make targets depend on `all`, which builds it.
 - **ngspice control-language traps met in the budget and model decks.** `$name[acmag]` indexes the variable name, so an instance source is altered as `alter v.xdut.vsupply_$block acmag = 1`. A vector made before an `op` is gone from the new plot, so values carried across analyses are `set` variables. After `noise` the current plot holds the totals, and `setplot previous` reaches the spectra.
 - **A CI run in a fresh clone hung in the sequencer bench and failed the model bench.** The clone lay in a folder with capitals (/tmp/tmp.gf1m67zXoK), and ngspice lowercases the netlist, d_cosim's file name with it, so Icarus could not open heron_seq.vvp. The model's calibrate deck then never left PRESET, and the hand-step record deadlocked in the shim (both threads in pthread_cond_wait, 4 s of CPU in 19 minutes). model_deck now writes $ROOT as a path relative to the run folder, which stays lowercase. It also ends a run whose ngspice gains no CPU time for 120 s and starts it once more, so a hang of the shim fails within minutes, and a second stall is an error.
+- **The model bench read the calibration log from a folder that no longer existed.** The model's calibrate deck was renamed model_calibrate, so its run folder moved, but the bench still read calibrate/run.log. It now reads the folder of the deck it ran.
+- **The budget did not reproduce the psrr bench at slow_cold.** Its variant opened cal_core into the schematic leaves while the psrr bench simulates the extraction, and the calibrated trim pair steers -3.5 mV on the schematic against +0.14 mV on the extraction, which splits the ripple of the bias lines unequally between fix_a and fix_b. The variants now keep a drawn core whole, and `make budget` fails beyond 1 dB from the psrr bench at any corner or seed.
+- **An overdue recalibration was a short CAL.** After a long stretch without quiet the drift leaves the pair far off, and the model's slew (0.44 nA, from a sweep of out - vref within 0.3 V) cannot bring it back in 48 cycles. heron_seq now runs the full 256 cycles when a recalibration starts while ready is low. On transistors cal_hold slews about 0.8 nA with out at a rail, so the far-start deck settles in 10.4 ms, inside even a short CAL, and the model is the pessimistic side here.
