@@ -413,6 +413,151 @@ the plan for drawing the rest of the readout as four cores and one macro
        with cal_core extracted and every other block on its schematic.
      - cal_drift at fast_hot (in CI).
 
+Fifth review: cal_core drawn
+----------------------------
+
+One reviewer read the work that drew cal_core and repaired cases 19 to 38,
+with a few short runs of its own (cases 39 to 43). One reviewer then read the
+plan for the zone partition, the re-biased zone and the four-zone sensor
+(cases 44 to 48). The readout is now one zone (heron_zone) beside a shared
+core (bias_ref and cal_ota), and cal_core is drawn again without cal_ota.
+Cases 44, 45 and 47 belong to the four-zone sensor and are taken up with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 39
+     - cal_core's centroid check named only the hold capacitors, the
+       switches and trim_gm's pair, so a slip in cal_hold's mirrors or
+       class-AB pair or in trim_gm's tails passed.
+     - check blind
+     - A group for every matched set of cal_hold (replica, push, pull and
+       output mirrors, class-AB pair) and of trim_gm (pair, tails, tail
+       ratio), nine in all, each at 0.000 pitch. A second planted slip
+       swaps two units of the output mirror (D A B A B D), which the check
+       fails at 1.000 pitch while LVS still matches. cal_ota's pair and
+       mirrors go with shared_core.
+     - centroid check and its tcltest (in CI).
+   * - 40
+     - The model's hold leakage could take either sign and every model row
+       was still met, and model_bandwidth hardly saw the subtractor pole.
+     - check blind
+     - The model bench prints the signed move of out over 0.5 s of hold
+       from the +2 and -2 mV calibrated points for the model and for the
+       transistors (a hold from the tied calibrated point in the same
+       bench), and model_hold_move holds them within 25% of the
+       transistors' move or 3 mV. model_phase holds the phase at 10 kHz
+       within 5 degrees. At the three corners the model
+       moves 10 to 36% of its allowance off the transistors and its phase
+       lies 1.8 to 3.4 degrees off; with the fit's sign reverted it moves
+       +15 to +20 mV where the transistors move -14 to -19 mV, and the row
+       fails at 828% (tt) and 836% (fast_hot).
+     - model bench at three corners, with the reverted sign as a planted
+       fault (in CI).
+   * - 41
+     - The 1 kHz rejection budget gave 105.0 dB at slow_cold against
+       117.9 dB from the psrr bench.
+     - figures inconsistent
+     - The budget opened cal_core into its schematic leaves, while the psrr
+       bench simulates the extraction. On the schematic the calibrated trim
+       pair steers -3.5 mV instead of +0.14 mV, so ripple carried by the
+       bias lines into trim_gm's tails splits unequally between fix_a and
+       fix_b; the psrr bench itself gives 105.0 dB there with
+       ``--schematic``. The budget's variants now keep each drawn core as
+       one block, simulated from its extraction, and ``make budget`` fails
+       unless its rejection meets the psrr bench's within 1 dB at each
+       corner and seed. Both give 117.76, 117.76 and 116.90 dB at tt,
+       slow_cold and fast_hot, and agree within 0.01 dB at every seed
+       (doc/runs/budget.md). The datasheet is recorded again.
+     - ``make budget`` with the psrr bench at three corners and 20 seeds.
+   * - 42
+     - The switches group mixed an NMOS and a PMOS in each member of
+       mirror-twin T-switches, so no placement passed it.
+     - check wrong
+     - The group left the centroid check. ``make symmetry`` extracts
+       cal_core flat and compares each net's coupling to hold_p with its
+       coupling to hold_n (the switches' twin nets summed), and the junction
+       area and perimeter on the two nodes. The coupling bound is 780 aF,
+       the difference that moves out by 1 mV at fast_hot for a net that
+       steps the full 1.98 V onto 17.8 pF; the junction bounds, 0.08 um2 and
+       0.25 um, leak a tenth of the 0.17 pA that fails cal_drift. The drawn
+       core gives 143.8 aF at worst (the switches' sources) and equal
+       junctions. A planted metal5 wire of cal over hold_p adds 1951 aF and
+       fails.
+     - symmetry check and its tcltest (in CI).
+   * - 43
+     - The readout bench took about 1000 CPU s a corner on the extraction
+       and set CI's wall time.
+     - CI budget
+     - Each bench's CPU time is printed in the CI log, and the readout bench
+       prints its equations and accepted, rejected and clocked steps. The
+       clock was stopped behind a behavioural source, but the pulse source
+       kept a breakpoint at each edge to the end of the run, so 364,000 of
+       382,840 steps at tt came after the clock had stopped. The clock now
+       ends by its pulse count: 20,920 steps in 62.8 s at tt with both cores
+       extracted (1844 equations), against 486,920 steps and 1468 s with
+       the clock running to the end, with the same figures. The drift bench
+       at fast_hot took 90.5 against 422 s on the schematics. cal_core.toml
+       gives lna_core its layout.
+     - readout at tt (doc/runs/readout_tt.txt and
+       readout_clock_running_tt.txt); CPU of each bench in the CI log:
+       108 to 121 s a corner for the readout, and 1413 s of wall time for
+       .ci/run at commit df011a9.
+   * - 44
+     - A shared cal through abutted zones and a zone without vref.
+     - function wrong
+     - vref is a port of heron_zone, and a netlist check fails on any net
+       of heron_zone or shared_core with a single connection. The zones'
+       edge lines belong to the four-zone macro.
+     - netlist check (in CI); the rest with the four-zone macro.
+   * - 45
+     - Four zones at 1.5 times the one-zone CPU cannot hold.
+     - CI budget
+     - Belongs to the four-zone configuration, which runs what sharing can
+       break at three corners with 5 seeds. The CPU of each bench is in the
+       CI log already.
+     - not run yet.
+   * - 46
+     - An overdue recalibration was a short CAL, which cannot bring back
+       the drift that made it overdue.
+     - function wrong
+     - A recalibration that starts while ready is low runs the full
+       256-cycle CAL, and ready rises only after it; the one after is short
+       again. From a hold pair 0.45 V off in the slow direction at fast_hot,
+       a full CAL on transistors leaves out 0.17 mV from vref at the hold
+       edge, settled in 10.4 ms. In a model record with 120 s of motion at
+       fast_hot the overdue CAL lasts 256 cycles, ready rises at its hold
+       edge with out 0.82 mV from vref, and the next CAL is 48 cycles. On
+       transistors even a 48-cycle CAL would bring that pair back, since
+       cal_hold slews about 0.8 nA with out at a rail, against the 0.44 nA
+       the model takes from a sweep of out - vref within 0.3 V.
+     - sequencer bench (in CI);
+       doc/runs/calibrate_far_start_fast_hot.txt,
+       calibrate_far_start_drift_fast_hot.txt and
+       model_record_motion_120s.txt.
+   * - 47
+     - The four-zone area goal was below the cores' own sum.
+     - budget wrong
+     - Belongs to the four-zone macro. cal_core is now 529.8 x 112.5 um
+       (0.0596 mm2) without cal_ota.
+     - not run yet.
+   * - 48
+     - Switching cal_hold's class-AB stage with cal saves about 0.1 uA, not
+       0.5 uA.
+     - budget wrong
+     - cal_hold stays at 0.5 uA a zone in hold. cal_ota's leg is switched by
+       cal with a kit switch, so cal_ota draws nothing in hold, and the
+       calibrate bench prints the supply current in hold and in CAL.
+     - calibrate at three corners (in CI): 19.13, 18.29 and 19.69 uA in
+       hold and 20.26, 19.36 and 20.91 uA in CAL at tt, slow_cold and
+       fast_hot (CI run of commit df011a9).
+
 Crossings and loop mismatch
 ---------------------------
 

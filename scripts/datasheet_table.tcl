@@ -64,10 +64,10 @@ close $channel
 
 # VIEW OF EACH BENCH
 set views {
-    readout {extracted core} calibrate {extracted core} gain {extracted core}
-    noise {extracted core} psrr {extracted core} drift {extracted core}
+    readout {both extracted} calibrate {both extracted} gain {both extracted}
+    noise {both extracted} psrr {both extracted} drift {both extracted}
     lna_loop schematic sub_loop schematic cal_loop schematic headroom schematic
-    core_noise extracted model {model, extracted core} sequencer RTL flow {routed block}
+    core_noise extracted model {model, both extracted} sequencer RTL flow {routed block}
 }
 
 proc number {value} {

@@ -33,11 +33,11 @@ proc sheet {values} {
 
 test sheet-gain {min and max over the corners, typ at tt, whichever order they come in} -body {
     regexp -inline -line {^\| gain .*$} [sheet sheet_values.csv]
-} -result {{| gain | at least 59, at most 61 | dB | 59.2 | 60.1 | 60.1 | slow_cold, tt, fast_hot | extracted core |}}
+} -result {{| gain | at least 59, at most 61 | dB | 59.2 | 60.1 | 60.1 | slow_cold, tt, fast_hot | both extracted |}}
 
 test sheet-sigma {a sigma row shows its statistic as typ} -body {
     regexp -inline -line {^\| offset .*$} [sheet sheet_values.csv]
-} -result {{| offset | stretch | uV |  | 481.3 |  | tt; sigma of 20 seeds | extracted core |}}
+} -result {{| offset | stretch | uV |  | 481.3 |  | tt; sigma of 20 seeds | both extracted |}}
 
 test sheet-not-run {a row without values says so} -body {
     regexp -inline -line {^\| slack .*$} [sheet sheet_values.csv]

@@ -18,49 +18,60 @@ Heron is a transistor-level readout IP in SKY130 for a battery-powered passive-i
  clk, rst_n, quiet, interval[2:0] ─► heron_seq ─► preset, cal, ready
 ```
 
+The readout is one zone (heron_zone: array_bias, zone_bias, lna_core, the subtractor with sub_fb, and cal_core) beside a shared core (bias_ref and cal_ota), so that a four-zone sensor can share one calibration amplifier and one bias reference with the same cells. cal_ota's leg is cut while cal is low, so it draws nothing in hold.
+
 The datasheet, doc/datasheet.md, gives the ports, operating conditions, electrical characteristics, error budget, model and curves for a user of the IP.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` in a fresh clone of commit d04a66a with an empty HOME and a read-only copy of the shared folder beside it (2026-12-23, 1749 s on 8 cores beside the session's own runs), which ran `signoff run` on signoff/heron.toml, signoff/lna_core.toml and signoff/cal_core.toml side by side. The view is the netlist that the row's bench simulated. "both extracted" means that lna_core and cal_core are the drawn cores, extracted by Magic with wiring capacitance, and bias_gen, array_bias, the subtractor and sub_fb are schematics with estimated wire loads, so signoff reports these rows as met on the schematic. The loop benches lna_loop, sub_loop and cal_loop need a break in the loop, so they run the leaves' schematics with inner loads from bench include files; lna_loop_core breaks both LNA loops on the extracted core instead. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
+Every figure below is from one run of `.ci/run` in a fresh clone of commit df011a9 with an empty HOME and a read-only copy of the shared folder beside it (2026-12-24, 1413 s of wall time and 9238 s of CPU on 8 cores), which ran `signoff run` on signoff/heron.toml, signoff/lna_core.toml and signoff/cal_core.toml side by side. The last column gives the same row in the CI run of commit d04a66a, the last one before the readout was split into a zone and a shared core (1749 s of wall time). The view is the netlist that the row's bench simulated. "both extracted" means that lna_core and cal_core are the drawn cores, extracted by Magic with wiring capacitance, and bias_ref, zone_bias, array_bias, the subtractor, sub_fb and cal_ota are schematics with estimated wire loads, so signoff reports these rows as met on the schematic. The loop benches lna_loop, sub_loop and cal_loop need a break in the loop, so they run the leaves' schematics with inner loads from bench include files, and lna_loop_core breaks both LNA loops on the extracted core instead. "Worst" is the worst value over the corners the row names (tt; slow_cold: ss, 1.62 V, -20 C, res and cap high; fast_hot: ff, 1.98 V, 70 C, res and cap low) and, where the row has them, over 20 fixed-seed mismatch samples at each of those corners.
 
-| row | limit | worst | where | view | status |
-|---|---|---|---|---|---|
-| function_typical: held chopped gain from power-up | 59 to 61 dB | 59.92 dB | tt | both extracted | met |
-| function: the same at every corner | 59 to 61 dB | 59.86 dB | fast_hot | both extracted | met |
-| gain: differential gain, 0.5 to 5 Hz | 59 to 61 dB | 59.86 dB | fast_hot | both extracted | met |
-| noise: input-referred, 0.5 to 5 Hz, from .noise in the held state | at most 3 uV | 0.93 uV | fast_hot | both extracted | met |
-| noise_stretch | at most 1.5 uV | 0.85 uV | tt | both extracted | met (stretch) |
-| psrr: input-referred at 1 kHz | at least 60 dB | 117.0 dB | fast_hot | both extracted | met |
-| psrr_mismatch | at least 60 dB | 70.1 dB | slow_cold, seed 18 | both extracted | met |
-| psrr_1meg_stretch | at least 40 dB | 19.65 dB | slow_cold | both extracted | missed, stretch (listed in signoff/pending) |
-| cal_error: out from vref after the switches open | at most 30 mV | 0.24 mV | slow_cold | both extracted | met |
-| cal_error_mismatch | at most 30 mV | 4.82 mV | fast_hot, seed 14 | both extracted | met |
-| cal_error_offset: the same with -3 and +3 mV forced | at most 30 mV | 0.48 mV | slow_cold, -3 mV | both extracted | met |
-| cal_settle: from out within 30 mV of vref to the hold edge, -3 and +3 mV | at least 0 ms | 54.1 ms | slow_cold, -3 mV | both extracted | met |
-| offset_precal: offset before calibration, sigma | none | 0.44 mV | tt, 20 seeds | both extracted | measured |
-| hold_time: calibration held after reset release | at most 150 ms | 70.3 ms | tt | both extracted | met |
-| drift: out over 0.5 s of hold, +2 and -2 mV, leakage term checked against the junctions | at most 60 mV | 18.96 mV | fast_hot | both extracted | met |
-| supply_current: without arrays and reference | at most 40 uA | 20.15 uA | tt | both extracted | met |
-| lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 51.7 deg | fast_hot, common mode | schematic, extracted loads | met |
-| lna_stability_core: the same, broken on the extracted core | at least 45 deg | 54.4 deg | fast_hot, common mode | extracted | met |
-| subtractor_stability | at least 45 deg | 77.1 deg | fast_hot | schematic | met |
-| cal_loop_stability: at the calibrated point | at least 45 deg | 64.6 deg | fast_hot | schematic | met |
-| model_agreement, model_gain, model_bandwidth | at most 0.3 dB; 59 to 61 dB; at most 10% | not measured in this run | | model | see below |
-| sequencer_bench: failed checks of the Icarus bench | 0 | 0 | | RTL | met |
-| sequencer_reset: unknown outputs and registers after reset in Icarus | 0 | 0 | | RTL | met |
-| flow_violations: routing, antenna and DRC after the stock flow | 0 | 0 | | routed block | met |
-| flow_slack_slow: worst setup or hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | 0.627 ns | | routed block | met |
-| flow_slack_fast: the same, ff -40 C 1.95 V | at least 0 ns | 0.157 ns | | routed block | met |
-| core_noise: lna_core alone, input-referred, from .noise | at most 3 uV | 0.67 uV | fast_hot | extracted | met |
-| cal_drift: the drift deck on cal_core's configuration | at most 60 mV | 18.95 mV | fast_hot | cal_core extracted, the rest schematic | met on the schematic of the undrawn blocks (listed in signoff/pending) |
-| lna_core and cal_core DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | 0 errors, match | | drawn | met |
+| row | limit | worst | where | view | status | d04a66a |
+|---|---|---|---|---|---|---|
+| function_typical: held chopped gain from power-up | 59 to 61 dB | 59.92 dB | tt | both extracted | met | 59.92 dB |
+| function: the same at every corner | 59 to 61 dB | 59.86 dB | fast_hot | both extracted | met | 59.86 dB |
+| gain: differential gain, 0.5 to 5 Hz | 59 to 61 dB | 59.86 dB | fast_hot | both extracted | met | 59.86 dB |
+| noise: input-referred, 0.5 to 5 Hz, from .noise in the held state | at most 3 uV | 0.93 uV | fast_hot | both extracted | met | 0.93 uV |
+| noise_stretch | at most 1.5 uV | 0.85 uV | tt | both extracted | met (stretch) | 0.85 uV |
+| psrr: input-referred at 1 kHz | at least 60 dB | 116.9 dB | fast_hot | both extracted | met | 117.0 dB |
+| psrr_mismatch | at least 60 dB | 70.2 dB | slow_cold, seed 12 | both extracted | met | 70.1 dB (seed 18) |
+| psrr_1meg_stretch | at least 40 dB | 18.33 dB | fast_hot | both extracted | missed, stretch (listed in signoff/pending) | 19.65 dB (slow_cold) |
+| cal_error: out from vref after the switches open | at most 30 mV | 0.24 mV | slow_cold | both extracted | met | 0.24 mV |
+| cal_error_mismatch | at most 30 mV | 5.41 mV | fast_hot, seed 3 | both extracted | met | 4.82 mV (seed 14) |
+| cal_error_offset: the same with -3 and +3 mV forced | at most 30 mV | 0.49 mV | slow_cold, -3 mV | both extracted | met | 0.48 mV |
+| cal_settle: from out within 30 mV of vref to the hold edge, -3 and +3 mV | at least 0 ms | 54.1 ms | slow_cold, -3 mV | both extracted | met | 54.1 ms |
+| offset_precal: offset before calibration, sigma | none | 0.41 mV | tt, 20 seeds | both extracted | measured | 0.44 mV |
+| hold_time: calibration held after reset release | at most 150 ms | 70.3 ms | tt | both extracted | met | 70.3 ms |
+| drift: out over 0.5 s of hold, +2 and -2 mV, leakage term checked against the junctions | at most 60 mV | 18.96 mV | fast_hot | both extracted | met | 18.96 mV |
+| supply_current: without arrays and reference, in hold | at most 40 uA | 19.13 uA | tt | both extracted | met | 20.15 uA |
+| lna_stability: phase margin, differential and common-mode loops | at least 45 deg | 51.7 deg | fast_hot, common mode | schematic, extracted loads | met | 51.7 deg |
+| lna_stability_core: the same, broken on the extracted core | at least 45 deg | 54.4 deg | fast_hot, common mode | extracted | met | 54.4 deg |
+| subtractor_stability | at least 45 deg | 77.1 deg | fast_hot | schematic | met | 77.1 deg |
+| cal_loop_stability: at the calibrated point | at least 45 deg | 64.6 deg | fast_hot | schematic | met | 64.6 deg |
+| model_agreement: model gain at 2 Hz against the transistors | at most 0.3 dB | 0.0055 dB | fast_hot | model | met | not measured |
+| model_gain | 59 to 61 dB | 59.86 dB | fast_hot | model | met | not measured |
+| model_bandwidth: -3 dB frequency against the transistors | at most 10% | 3.95% | tt | model | met | not measured |
+| model_phase: phase at 10 kHz against the transistors | at most 5 deg | 3.41 deg | fast_hot | model | met | new row |
+| model_hold_move: signed move over 0.5 s of hold against the transistors, in % of the larger of 25% of theirs and 3 mV | at most 100% | 35.5% | fast_hot | model | met | new row |
+| sequencer_bench: failed checks of the Icarus bench | 0 | 0 | | RTL | met | 0 |
+| sequencer_reset: unknown outputs and registers after reset in Icarus | 0 | 0 | | RTL | met | 0 |
+| flow_violations: routing, antenna and DRC after the stock flow | 0 | 0 | | routed block | met | 0 |
+| flow_slack_slow: worst setup or hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | 0.628 ns | | routed block | met | 0.627 ns |
+| flow_slack_fast: the same, ff -40 C 1.95 V | at least 0 ns | 0.157 ns | | routed block | met | 0.157 ns |
+| core_noise: lna_core alone, input-referred, from .noise | at most 3 uV | 0.67 uV | fast_hot | extracted | met | 0.67 uV |
+| cal_drift: the drift deck on cal_core's configuration | at most 60 mV | 18.96 mV | fast_hot | cal_core extracted, the rest schematic | met on the schematic of the undrawn blocks (listed in signoff/pending) | 18.95 mV |
+| lna_core and cal_core DRC (KLayout deck and Magic's full rules), LVS | zero errors, match | 0 errors, match | | drawn | met | 0 errors, match |
 
-lna_core ended SIGNOFF PASS. cal_core ended FAIL in that run only on cal_drift, which signoff cannot sign off while the other blocks are schematics, and which now stands in signoff/pending. heron failed there on the model bench: a note that ngspice wrote to stderr on the extracted cal_core landed inside a printed figure, so the model rows gave no value and the lna_fb_r2_half fault could not be judged. Commit b92925b reads the figures from stdout alone; `signoff sim signoff/heron.toml model --corner tt` then gave model_agreement 0.0027 dB, model_gain 59.91 dB and model_bandwidth 3.9%, with the hand-step record at 0 failed checks. The other two planted faults were caught: out and vref swapped at the cal_core instance by cal_error (884 mV at fast_hot), and a recalibration that ignores quiet by sequencer_bench (23 failed checks). lna_core's LVS caught its fault, and the centroid check catches a slip of the pair pattern in a tcltest.
+lna_core and heron ended SIGNOFF PASS, and cal_core SIGNOFF OPEN, only on cal_drift, which signoff cannot sign off while the other blocks are schematics and which stands in signoff/pending. Every planted fault was caught: out and vref swapped at cal_ota by cal_error (984 mV at fast_hot), a recalibration that ignores quiet by sequencer_bench (26 failed checks), R2 of lna_fb halved by model_gain (65.84 dB at slow_cold), the model's leakage sign reverted by model_hold_move (836% at fast_hot), and lna_core's pair gate moved by its LVS. tcltest ran 278 cases with no failure, among them the two pattern slips of the centroid check (lna_core's pair and cal_hold's output mirror) and the planted wire of the symmetry check. The netlist check found no net of heron_zone or shared_core with a single connection, the centroid check passed all 17 groups, and the symmetry check gave 143.8 aF at worst against 780 aF, with equal junctions on the two hold nodes.
 
-Other figures of the same run: tcltest ran 186 cases with no failure, the centroid check passed ten of eleven groups (cal_core's T-switches are mirror twins, 2.2 pitches apart, listed in signoff/pending), and the readout bench took 977 to 1008 s of CPU a corner, past the plan's 10 minutes (listed in signoff/pending). The error budget by block, the longest safe recalibration interval against temperature and the model's parameters are in the datasheet.
+The figures moved from the last run only where the circuit or the sampling changed:
 
-What is not met stays in signoff/pending, which `make test` prints: the readout bench's CPU budget, the 1 MHz stretch row, cal_drift on undrawn neighbours, the T-switches' centroid, and bias_core, sub_core and the macro, which are not drawn yet.
+- supply_current fell by 1.02 uA, cal_ota's share, since its leg is now cut in hold. The calibrate bench gives 19.13, 18.29 and 19.69 uA in hold and 20.26, 19.36 and 20.91 uA in CAL at tt, slow_cold and fast_hot.
+- cal_error_mismatch, offset_precal and psrr_mismatch moved to other seeds. cal_ota left the extracted cal_core and is now a schematic leaf, and cal_core was drawn again, so the same seeds draw other mismatch samples. cal_ota's offset appears at out one to one, and it sets cal_error_mismatch.
+- psrr_1meg_stretch fell by 1.3 dB. The error budget puts 70 to 74% of the ripple at 1 MHz on the supply of bias_ref and zone_bias together, and the partition changed that path (bias_gen split into two leaves with wire loads on vbp and vbc, and cal_ota's leg cut in hold). Which of these changes moved it was not run apart.
+- The readout bench took 108 to 121 s of CPU a corner, against 977 to 1008 s. The stopped clock still set a time step at each of its edges to the end of the run, and it now ends by its pulse count (doc/design_notes.md, Benches). calibrate is now the longest bench, with 7006 s over its 69 runs.
+
+What is not met stays in signoff/pending, which `make test` prints: the 1 MHz stretch row, cal_drift on undrawn neighbours, and bias_core, shared_core, sub_core and the macro, which are not drawn yet.
 
 The readout bench at tt, from vdd = 0: calibration within the first 75 ms, the 60 uV chop from 0.1 to 1.1 s, and the slower hand-motion pulse from 1.6 s (the CI run of commit 06dc082; the power-up sequence is the same with interval 0).
 
@@ -126,7 +137,7 @@ heron_readout (netlist/heron_readout.spice) places one zone beside the shared co
 
 vbp and vbc are the gate lines of bias_ref's master mirror and cascode, from which zone_bias mirrors the zone's legs. drive is cal_ota's output into cal_hold. enable is cal in the one-zone readout, so cal_ota draws nothing in hold.
 
-The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. With interval = n (1 to 7) it recalibrates every 0.5·n s with a short CAL of 48 cycles, only while quiet is high, retried every 0.25 s otherwise. A recalibration followed within 0.5 s by a fall of quiet is repeated, and ready falls once a recalibration is one interval overdue. interval = 0 turns recalibration off.
+The sequencer heron_seq (rtl/heron_seq.sv) runs from clk = 4.096 kHz. After rst_n rises it holds preset for 32 cycles (7.8 ms) and cal for 256 cycles (62.5 ms), then sets ready, so the correction is held 70.3 ms after reset release. With interval = n (1 to 7) it recalibrates every 0.5·n s with a short CAL of 48 cycles, only while quiet is high, retried every 0.25 s otherwise. A recalibration followed within 0.5 s by a fall of quiet is repeated, and ready falls once a recalibration is one interval overdue. A recalibration that starts while ready is low runs the full 256-cycle CAL, and ready rises only after it. interval = 0 turns recalibration off.
 
 ## Tools
 
@@ -137,8 +148,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog, x
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells, one block a file, and lna_core, which places the two lna and lna_fb |
-| layout/ | Magic Tcl scripts of the drawn core |
-| netlist/ | heron_readout.spice, the hand-written top level |
+| layout/ | Magic Tcl scripts of the drawn cores, and of cal_ota for the shared core to come |
+| netlist/ | the hand-written netlists: heron_zone.spice (one zone), shared_core.spice and heron_readout.spice (one zone beside the shared core) |
 | rtl/ | heron_seq.sv, the calibration sequencer |
 | tb/ | the sequencer's self-checking bench and reset test for Icarus |
 | model/ | heron_readout.va, the Verilog-A model of the top cell |
@@ -148,4 +159,4 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog, x
 | tests/ | tcltest suites, their input cases, and the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list; review/ holds the design-review configuration |
 | doc/ | design review, design notes, recorded runs, plots |
-| scripts/ | the model, sequencer and flow benches, recorded runs, the error budget, netlist variants and plots |
+| scripts/ | the model, sequencer and flow benches, the netlist, centroid and symmetry checks, recorded runs, the error budget, netlist variants and plots |

@@ -75,44 +75,53 @@ After rst_n rises the sequencer holds preset for 32 cycles (7.8 ms), which ties 
 | CAL | 256 cycles, 62.5 ms | 0 | 1 | 0 |
 | HOLD | until the next recalibration | 0 | 0 | 1 |
 | CAL, recalibration | 48 cycles, 11.7 ms | 0 | 1 | 0 |
+| CAL, overdue recalibration | 256 cycles, 62.5 ms | 0 | 1 | 0 |
 
-With interval = n, a recalibration falls due 0.5·n s after the last hold edge. It starts only while quiet is high, and is otherwise retried every 0.25 s, because a calibration stores whatever input is present. The short recalibration CAL starts from the held correction, removes only the drift, and stores at most about 12% of an input that arrives during it. If quiet falls within 0.5 s after a recalibration's hold edge, that recalibration is repeated once quiet returns. A change of interval restarts the count, a pending request keeps waiting, and code 0 drops it. Once a recalibration is one interval overdue, ready falls and stays low until one has run, so a blind output is never flagged as ready.
+With interval = n, a recalibration falls due 0.5·n s after the last hold edge. It starts only while quiet is high, and is otherwise retried every 0.25 s, because a calibration stores whatever input is present. The short recalibration CAL starts from the held correction, removes only the drift, and stores at most about 12% of an input that arrives during it. If quiet falls within 0.5 s after a recalibration's hold edge, that recalibration is repeated once quiet returns. A change of interval restarts the count, a pending request keeps waiting, and code 0 drops it. Once a recalibration is one interval overdue, ready falls and stays low until one has run, so a blind output is never flagged as ready. A recalibration that starts while ready is low runs the full 256-cycle CAL, because the drift that made it overdue can leave the hold pair far from its point, and ready rises at its hold edge.
 
 ## Electrical characteristics
 
-Each row is judged by `signoff run` on signoff/heron.toml and signoff/lna_core.toml at the corners named in Operating conditions. Where a row has mismatch samples, min and max are over 20 fixed seeds at each corner it names. The view is the netlist that the row's bench simulated. "extracted core" means that lna_core is the drawn layout, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics. The model rows compare the Verilog-A model, parameterised at the corner, with the transistor readout. Noise is an estimate from .noise, since ngspice's devices are silent in transient and it has no periodic noise analysis.
+Each row is judged by `signoff run` on signoff/heron.toml and signoff/lna_core.toml at the corners named in Operating conditions. Where a row has mismatch samples, min and max are over 20 fixed seeds at each corner it names. The view is the netlist that the row's bench simulated. "both extracted" means that lna_core and cal_core are the drawn layouts, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics. The model rows compare the Verilog-A model, parameterised at the corner, with the transistor readout. Noise is an estimate from .noise, since ngspice's devices are silent in transient and it has no periodic noise analysis.
 
 <!-- characteristics begin -->
 | Row | Limit | Unit | Min | Typ | Max | Over | View |
 |---|---|---|---|---|---|---|---|
-| function_typical | at least 59, at most 61 | dB | 59.92 | 59.92 | 59.92 | tt | extracted core |
-| function | at least 59, at most 61 | dB | 59.86 | 59.92 | 59.93 | tt, slow_cold, fast_hot | extracted core |
-| gain | at least 59, at most 61 | dB | 59.86 | 59.91 | 59.92 | tt, slow_cold, fast_hot | extracted core |
-| noise | at most 3 | uV | 0.7825 | 0.8525 | 0.9302 | tt, slow_cold, fast_hot | extracted core |
-| noise_stretch | at most 1.5, stretch | uV | 0.8525 | 0.8525 | 0.8525 | tt | extracted core |
-| psrr | at least 60 | dB | 105.0 | 136.7 | 136.7 | tt, slow_cold, fast_hot | extracted core |
-| psrr_mismatch | at least 60 | dB | 69.83 |  | 96.97 | tt, slow_cold, fast_hot; 20 seeds each | extracted core |
-| psrr_1meg_stretch | at least 40, stretch | dB | 19.78 | 21.09 | 21.09 | tt, slow_cold, fast_hot | extracted core |
-| cal_error | at most 30 | mV | 0.1231 | 0.245 | 0.2903 | tt, slow_cold, fast_hot | extracted core |
-| cal_error_mismatch | at most 30 | mV | 0.07185 |  | 6.155 | tt, slow_cold, fast_hot; 20 seeds each | extracted core |
-| offset_precal | stretch | uV |  | 481.3 |  | tt; sigma of 20 seeds | extracted core |
-| hold_time | at most 150 | ms | 70.28 | 70.28 | 70.28 | tt, slow_cold, fast_hot | extracted core |
-| drift | at most 60 | mV | 19.95 |  | 20.43 | fast_hot | extracted core |
-| supply_current | at most 40 | uA | 20.15 | 20.15 | 20.15 | tt | extracted core |
-| lna_stability | at least 45 | deg | 55.88 | 89.66 | 89.97 | tt, slow_cold, fast_hot | schematic |
+| function_typical | at least 59, at most 61 | dB | 59.92 | 59.92 | 59.92 | tt | both extracted |
+| function | at least 59, at most 61 | dB | 59.86 | 59.92 | 59.93 | tt, slow_cold, fast_hot | both extracted |
+| gain | at least 59, at most 61 | dB | 59.86 | 59.91 | 59.92 | tt, slow_cold, fast_hot | both extracted |
+| noise | at most 3 | uV | 0.7823 | 0.8526 | 0.9305 | tt, slow_cold, fast_hot | both extracted |
+| noise_stretch | at most 1.5, stretch | uV | 0.8526 | 0.8526 | 0.8526 | tt | both extracted |
+| psrr | at least 60 | dB | 116.9 | 117.8 | 117.8 | tt, slow_cold, fast_hot | both extracted |
+| psrr_mismatch | at least 60 | dB | 70.25 |  | 127.9 | tt, slow_cold, fast_hot; 20 seeds each | both extracted |
+| psrr_1meg_stretch | at least 40, stretch | dB | 18.33 | 19.4 | 19.4 | tt, slow_cold, fast_hot | both extracted |
+| cal_error | at most 30 | mV | 0.2083 | 0.2225 | 0.2449 | tt, slow_cold, fast_hot | both extracted |
+| cal_error_mismatch | at most 30 | mV | 0.0199 |  | 5.413 | tt, slow_cold, fast_hot; 20 seeds each | both extracted |
+| offset_precal | stretch | uV |  | 411.2 |  | tt; sigma of 20 seeds | both extracted |
+| hold_time | at most 150 | ms | 70.28 | 70.28 | 70.28 | tt, slow_cold, fast_hot | both extracted |
+| drift | at most 60 | mV | 18.09 |  | 18.96 | fast_hot | both extracted |
+| supply_current | at most 40 | uA | 19.13 | 19.13 | 19.13 | tt | both extracted |
+| lna_stability | at least 45 | deg | 51.65 | 89.61 | 89.91 | tt, slow_cold, fast_hot | schematic |
 | subtractor_stability | at least 45 | deg | 77.11 | 78.25 | 79.19 | tt, slow_cold, fast_hot | schematic |
-| cal_loop_stability | at least 45 | deg | 64.49 | 66.65 | 68.79 | tt, slow_cold, fast_hot | schematic |
-| model_agreement | at most 0.3 | dB | 0.002445 | 0.002692 | 0.005544 | tt, slow_cold, fast_hot | model, extracted core |
-| model_gain | at least 59, at most 61 | dB | 59.86 | 59.91 | 59.92 | tt, slow_cold, fast_hot | model, extracted core |
+| cal_loop_stability | at least 45 | deg | 64.59 | 66.77 | 68.94 | tt, slow_cold, fast_hot | schematic |
+| model_agreement | at most 0.3 | dB | 0.002445 | 0.002692 | 0.0055 | tt, slow_cold, fast_hot | model, both extracted |
+| model_gain | at least 59, at most 61 | dB | 59.86 | 59.91 | 59.92 | tt, slow_cold, fast_hot | model, both extracted |
 | sequencer_bench | at most 0 |  | 0 | 0 | 0 | tt | RTL |
 | sequencer_reset | at most 0 |  | 0 | 0 | 0 | tt | RTL |
 | flow_violations | at most 0 |  | 0 | 0 | 0 | tt | routed block |
-| flow_slack_slow | at least 0 | ns | 0.627 | 0.627 | 0.627 | tt | routed block |
-| flow_slack_fast | at least 0 | ns | 0.1569 | 0.1569 | 0.1569 | tt | routed block |
+| flow_slack_slow | at least 0 | ns | 0.6278 | 0.6278 | 0.6278 | tt | routed block |
+| flow_slack_fast | at least 0 | ns | 0.1571 | 0.1571 | 0.1571 | tt | routed block |
 | core_noise | at most 3 | uV | 0.5575 | 0.6075 | 0.6674 | tt, slow_cold, fast_hot | extracted |
 
-Generated by scripts/datasheet_table.tcl from the CI run of commit 18a37cd (.ci/run in a fresh clone with an empty HOME, 2026-12-23, 1127 s on 8 cores).
+Generated by scripts/datasheet_table.tcl from the CI run of commit df011a9 (.ci/run in a fresh clone with an empty HOME, 2026-12-24, 1413 s on 8 cores).
 <!-- characteristics end -->
+
+The supply current is drawn from vdd without the arrays' currents and the reference pins. cal_ota's leg is cut while cal is low, so the readout draws about 1.1 uA less in hold than in CAL. The calibrate bench prints both (CI run of commit df011a9):
+
+| corner | in hold, uA | in CAL, uA |
+|---|---|---|
+| tt | 19.13 | 20.26 |
+| slow_cold | 18.29 | 19.36 |
+| fast_hot | 19.69 | 20.91 |
 
 ## Error budget
 
@@ -226,7 +235,15 @@ The model bench (scripts/model_bench.tcl) takes every parameter from transistor 
 | en_flicker, nV/sqrt(Hz) | input noise at 1 Hz, flicker | 545 | 499 | 599 |
 | i_supply, uA | supply current without arrays and reference | 20.2 | 19.3 | 20.8 |
 
-The parameters in the table are those of the CI run of commit 18a37cd, before the leakage sign was corrected; the model bench prints the current ones at each corner. The model agrees with the transistors' held gain at 2 Hz to within 0.006 dB at the three corners (model_agreement), and its -3 dB frequency is 3.7 to 3.9% above the transistor held readout's (model_bandwidth, at most 10%). With the corrected leakage sign its 0.5 s drift after calibration at +2 and -2 mV at fast_hot is 20.2 and 19.7 mV, against the drift bench's 20.1 and 19.3 mV on transistors (model bench and drift at fast_hot, commit fdd7a26 with the model changes, before cal_core was drawn); it was 15.1 and 16.4 mV at tt and 11.4 and 12.6 mV at slow_cold. Its calibration leaves out within 0.05 mV of vref, since it has no charge injection, so its cal_error is no estimate of the transistors'. The model's input noise from 0.5 to 5 Hz equals the noise row within 0.1%. That follows from the fit, which takes the densities from the same band, so it is no independent check.
+The parameters in the table are those of the CI run of commit 18a37cd, before the leakage sign was corrected; the model bench prints the current ones at each corner. The model agrees with the transistors' held gain at 2 Hz to within 0.006 dB at the three corners (model_agreement), its -3 dB frequency is 3.7 to 3.9% above the transistor held readout's (model_bandwidth, at most 10%), and its phase at 10 kHz, where the subtractor pole adds its part, is 1.8 to 3.4 degrees off (model_phase, at most 5 degrees). The bench also holds the transistor readout for 0.5 s from its tied calibrated points at +2 and -2 mV and compares the signed move of out with the model's over the same hold (model_hold_move, within 25% of the transistors' move or 3 mV, whichever is larger):
+
+| corner | transistors, +2 / -2 mV | model, +2 / -2 mV | largest miss, % of the allowance |
+|---|---|---|---|
+| tt | -14.4 / -15.3 mV | -15.1 / -16.4 mV | 27.7 |
+| slow_cold | -11.1 / -12.1 mV | -11.4 / -12.6 mV | 16.8 |
+| fast_hot | -19.0 / -18.1 mV | -20.2 / -19.7 mV | 35.5 |
+
+These are the figures of the CI run of commit df011a9. With the fit's leakage sign reverted (a planted fault), the model moves the other way and the row fails at 836%. Its calibration leaves out within 0.05 mV of vref, since it has no charge injection, so its cal_error is no estimate of the transistors'. The model's input noise from 0.5 to 5 Hz equals the noise row within 0.1%. That follows from the fit, which takes the densities from the same band, so it is no independent check.
 
 The long records run the model at fast_hot with heron_seq in d_cosim for a minute at interval 7 and at interval 1, with the chopper and hand motion, and quiet from the bench (`make records`, doc/runs/model_record_*.txt). Every record checks that out never reaches a rail, that every recalibration starts while quiet is high, and that ready falls once a recalibration is one interval overdue.
 
@@ -236,8 +253,9 @@ The long records run the model at fast_hot with heron_seq in d_cosim for a minut
 | chop and hand motion | 60 | 1 | 95 | 1.52 | 0 | 2143 |
 | a hand step as a recalibration starts | 2.5 | 1 | 4 | 0.86 | 0 | 91 |
 | 20 s of hand motion | 26 | 7 | 2 | 0.87 | 0 | 790 |
+| 120 s of hand motion | 126 | 7 | 2 | 0.82 | 0 | 1160 |
 
-The records ran at commit 88861ae on the parameters that the model bench measured at fast_hot (doc/runs/model_record_*.txt). Between recalibrations out drifts at about 41 mV/s, so at interval 7 it is about 150 mV from vref when the next recalibration starts, and about 290 mV after the first 6 s, during which the chop keeps quiet low. It never comes within 50 mV of the output swing while ready is high. With a hand step arriving as a recalibration starts (1.085 s), the short CAL stores part of it, quiet falls inside the 0.5 s window, and the recalibration is repeated at 1.786 s, once quiet has returned, after which out is within 0.86 mV of vref. With 20 s of motion at interval 7, ready falls at 7.07 s, two intervals after the hold edge, and rises again only after the recalibration at 22.07 s. out reaches the swing limit from 18.5 s with ready low, as intended.
+The records ran at commit 88861ae on the parameters that the model bench measured at fast_hot (doc/runs/model_record_*.txt). Between recalibrations out drifts at about 41 mV/s, so at interval 7 it is about 150 mV from vref when the next recalibration starts, and about 290 mV after the first 6 s, during which the chop keeps quiet low. It never comes within 50 mV of the output swing while ready is high. With a hand step arriving as a recalibration starts (1.085 s), the short CAL stores part of it, quiet falls inside the 0.5 s window, and the recalibration is repeated at 1.786 s, once quiet has returned, after which out is within 0.86 mV of vref. With 20 s of motion at interval 7, ready falls at 7.07 s, two intervals after the hold edge, and rises again only after the recalibration at 22.07 s. out reaches the swing limit from 18.5 s with ready low, as intended. With 120 s of motion at interval 7 (commit a6d2ad5's sequencer, doc/runs/model_record_motion_120s.txt), out sits on a rail with ready low from 18.9 s. The recalibration that starts at 122.07 s is overdue, so it runs the full 256 cycles, ready rises at its hold edge with out within 0.82 mV of vref, and the next recalibration is short again (48 cycles).
 
 The hand-step record also runs in CI inside the model bench at each corner, on that corner's fitted parameters, and a failed check or a recalibration that is not repeated fails the bench. Its model decks drive preset and cal straight from the bridge, without the buf_2 cells, which brought the record from 91 to 28 s of CPU at fast_hot (doc/runs/model_record_cost_fast_hot.txt). The table's CPU figures are with the buf_2 cells. The plot below is drawn by scripts/plot_record.tcl from the interval 7 record.
 
