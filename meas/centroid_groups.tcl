@@ -1,5 +1,5 @@
 package require Tcl 8.6
-source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] magic_ext.tcl]
 
 namespace eval centroid {
     variable limit 0.1          ;# unit pitches, in x and in y
@@ -57,28 +57,14 @@ namespace eval centroid {
 # identical units placed alike, so it serves for centroids. A line that cannot
 # be read fails the whole file.
 proc centroid::parse {text {source extraction}} {
-    set known {timestamp version tech style scale resistclasses parameters port
-        node substrate equiv cap device merge killnode attr distance resist abstract}
     set unit {}
     set params [dict create]
     set names [dict create]
     set devices {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![string is list $line] || ![llength $line]} {
-            error "centroid: $source line $number cannot be read: $line"
-        }
+    set equivs {}
+    foreach record [magic_ext::records $text $source centroid] {
+        lassign $record number line
         set keyword [lindex $line 0]
-        if {$keyword ni $known} {
-            if {$keyword eq "use"} {
-                error "centroid: $source is not flat (line $number: $line)"
-            }
-            error "centroid: $source line $number has an unknown keyword: $line"
-        }
         switch -- $keyword {
             scale {
                 set length [lindex $line 3]
@@ -125,17 +111,7 @@ proc centroid::parse {text {source extraction}} {
         error "centroid: $source has no devices"
     }
 
-    # aliases from equiv lines point at the name of the node line
-    if {[info exists equivs]} {
-        foreach pair $equivs {
-            lassign $pair first second
-            if {[dict exists $names $first]} {
-                dict set names $second [dict get $names $first]
-            } elseif {[dict exists $names $second]} {
-                dict set names $first [dict get $names $second]
-            }
-        }
-    }
+    set names [magic_ext::alias $names $equivs]
 
     # every terminal on the name of its net, then dummies: a device with all
     # of its terminals on one net
@@ -244,28 +220,6 @@ proc centroid::parse_device {line unit params where} {
 # NETS
 proc centroid::labelled {net} {
     return [expr {[string index $net end] ne "#" && $net ne "None"}]
-}
-
-# The extracted net that a name in the table means: the name itself, or the
-# one flattened label that ends in it
-proc centroid::resolve {names name} {
-    if {[dict exists $names $name]} {
-        return [dict get $names $name]
-    }
-    set found {}
-    dict for {alias net} $names {
-        if {[string match *.$name $alias] || [string match */$name $alias]} {
-            lappend found $net
-        }
-    }
-    set found [lsort -unique $found]
-    if {![llength $found]} {
-        error "no net $name in the extraction"
-    }
-    if {[llength $found] > 1} {
-        error "net $name is ambiguous ([join $found {, }])"
-    }
-    return [lindex $found 0]
 }
 
 # Union-find over device indices
@@ -384,7 +338,7 @@ proc centroid::resolved {names conditions} {
                 lappend out $key $value
             }
             gate - diffusion - top - bottom - end - terminal - block - chain {
-                lappend out $key [lmap name $value {resolve $names $name}]
+                lappend out $key [lmap name $value {magic_ext::resolve $names $name}]
             }
             default {
                 error "unknown condition $key"

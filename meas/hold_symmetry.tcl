@@ -1,5 +1,5 @@
 package require Tcl 8.6
-source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] magic_ext.tcl]
 
 namespace eval symmetry {
     variable pair {hold_p hold_n}
@@ -39,8 +39,6 @@ namespace eval symmetry {
 # nets, all in aF and um. A line that cannot be read fails the whole file.
 proc symmetry::parse {text {source extraction}} {
     variable classes
-    set known {timestamp version tech style scale resistclasses parameters port
-        node substrate equiv cap device merge killnode attr distance resist abstract}
     set cscale ""
     set length ""
     set nodes [dict create]
@@ -48,23 +46,10 @@ proc symmetry::parse {text {source extraction}} {
     set equivs {}
     set couplings {}
     set substrate ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach record [magic_ext::records $text $source symmetry] {
+        lassign $record number line
         set where "symmetry: $source line $number"
-        if {![string is list $line] || ![llength $line]} {
-            error "$where cannot be read: $line"
-        }
         set keyword [lindex $line 0]
-        if {$keyword ni $known} {
-            if {$keyword eq "use"} {
-                error "symmetry: $source is not flat (line $number: $line)"
-            }
-            error "$where has an unknown keyword: $line"
-        }
         switch -- $keyword {
             scale {
                 lassign [lrange $line 1 3] - cscale length
@@ -127,15 +112,7 @@ proc symmetry::parse {text {source extraction}} {
         error "symmetry: $source has no scale line"
     }
 
-    # aliases from equiv lines point at the name of the node line
-    foreach pair $equivs {
-        lassign $pair first second
-        if {[dict exists $names $first]} {
-            dict set names $second [dict get $names $first]
-        } elseif {[dict exists $names $second]} {
-            dict set names $first [dict get $names $second]
-        }
-    }
+    set names [magic_ext::alias $names $equivs]
 
     # coupling summed over each unordered pair of nets
     set coupling [dict create]
@@ -161,26 +138,12 @@ proc symmetry::lookup {coupling first second} {
     return 0.0
 }
 
-# The extracted net that a name means: the name itself, or the one flattened
-# label that ends in it
+# The extracted net that a name means
 proc symmetry::resolve {names name} {
-    if {[dict exists $names $name]} {
-        return [dict get $names $name]
+    if {[catch {magic_ext::resolve $names $name} net]} {
+        error "symmetry: $net"
     }
-    set found {}
-    dict for {alias net} $names {
-        if {[string match *.$name $alias] || [string match */$name $alias]} {
-            lappend found $net
-        }
-    }
-    set found [lsort -unique $found]
-    if {![llength $found]} {
-        error "symmetry: no net $name in the extraction"
-    }
-    if {[llength $found] > 1} {
-        error "symmetry: net $name is ambiguous ([join $found {, }])"
-    }
-    return [lindex $found 0]
+    return $net
 }
 
 # MEASUREMENT

@@ -34,53 +34,6 @@ if {![llength $cores]} {
     set cores $centroid::drawn
 }
 
-# MAGIC RUN
-# Magic carries on past a script error and exits 0, so the run writes a marker
-# after the extraction and the .ext must come back.
-proc extract {core gds folder} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file readable $rc]} {
-        error "cannot read $rc"
-    }
-    file mkdir $folder
-    set ext [file join $folder ${core}_flat.ext]
-    set log [file join $folder magic.log]
-    file delete -force $ext $log
-    set script [file join $folder extract.tcl]
-    set channel [open $script w]
-    puts $channel [string map [list @FOLDER@ [list $folder] @GDS@ [list $gds] @CORE@ [list $core]] {
-        cd @FOLDER@
-        gds read @GDS@
-        if {"@CORE@" ni [cellname list allcells]} {
-            puts "CENTROID NO CELL"
-            quit -noprompt
-        }
-        load @CORE@
-        flatten @CORE@_flat
-        load @CORE@_flat
-        extract no all
-        extract all
-        puts "CENTROID EXTRACTED"
-        quit -noprompt
-    }]
-    close $channel
-
-    set status [catch {exec timeout 600 magic -dnull -noconsole -rcfile $rc $script \
-        < /dev/null > $log 2>@1} message]
-    set output [text::slurp $log centroid]
-    if {[string match "*CENTROID NO CELL*" $output]} {
-        error "$gds holds no cell $core"
-    }
-    if {$status || ![string match "*CENTROID EXTRACTED*" $output] || ![file exists $ext]} {
-        set tail [join [lrange [split [string trim $output] \n] end-9 end] \n]
-        error "Magic did not extract $core (see $log)\n$tail"
-    }
-    return $ext
-}
-
 # Groups that signoff/pending lists are printed as misses and gate nothing,
 # but a listed group that is met must leave the list.
 set listed [centroid::listed [text::slurp [file join $root signoff pending] centroid]]
@@ -102,7 +55,7 @@ foreach core $cores {
         continue
     }
     if {[catch {
-        set ext [extract $core $gds [file join $work $core]]
+        set ext [magic_ext::extract $core $gds [file join $work $core] {extract no all}]
         centroid::check_file $core [dict get $entry groups] $ext
     } results]} {
         puts "$core: FAILED, $results"

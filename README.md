@@ -112,7 +112,7 @@ cal_core holds cal_hold with both 20 pF hold capacitors, and trim_gm. It is draw
 | command | what it does |
 |---|---|
 | `make readout` | checks the tools (and installs gnuplot if it is missing), builds the netlists, the sequencer, the model and the layout, runs the readout bench at tt through `signoff sim`, prints its figures and writes build/plots/readout_tt.png; a few minutes from a fresh clone |
-| `make test` | checks the tools, builds everything, runs the tcltest suites, the netlist check of heron_zone and shared_core, and the centroid and symmetry checks, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending; about 30 minutes on 8 cores |
+| `make test` | checks the tools, builds everything, runs the tcltest suites, the netlist check of heron_zone and shared_core, and the centroid and symmetry checks, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending; about 25 minutes on 8 cores |
 
 `make layout` writes the .mag and .gds files of lna_core, lna_core_loop and cal_core into build/layout in a few seconds, and `make layout-png` redraws the two layout pictures from them. `make centroid` runs the centroid check on both drawn cores, `make symmetry` the hold-node symmetry check on cal_core, and `make netlist-check` fails on any net of heron_zone or shared_core with a single connection. `make flow` takes heron_seq through the stock OpenROAD flow into build/flow in about 2 minutes on two cores. `make runs` repeats the design-review runs that are too long for CI, `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges, and `make loop-mismatch` runs the three loop benches with 20 mismatch seeds at the three corners, each in a few minutes on 8 cores. `make budget` records the error budget (noise, offset and rejection by block at three corners, rejection with mismatch on one block at a time over 20 seeds), then runs the psrr bench at the same corners and seeds and fails unless the budget's rejection at 1 kHz meets it within 1 dB, in about 80 minutes of CPU. `make records` runs the model bench at fast_hot and then the long model records on its parameters, with heron_seq in d_cosim, one after another, and then the full CAL from a far start on transistors, about 120 minutes of CPU in all. `make datasheet-plots` redraws the datasheet's curves. Each recorded run keeps its output, failures too, in doc/runs/ with the command and commit. Their configuration is signoff/review/heron_review.toml, which CI does not run, except where a run names signoff/heron.toml.
 
