@@ -75,7 +75,7 @@ module heron_seq (
     // and tried every 1024 cycles, and from two intervals on it is overdue. The overdue
     // count then wraps from 2P + 1023 back to 2P, which keeps the retry phase. A
     // recalibration that starts overdue runs the full 256-cycle CAL, because after long
-    // motion the hold pair can sit further off than 48 cycles of slew bring back.
+    // motion the hold pair can sit further off than a short CAL is sized to bring back.
     logic [14:0] next;
     logic        due, retry, overdue, start;
 

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. meas bench_cpu.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas analysis_time.tcl]
 
 # ngspice's analysis time: the kit library load of each run is not in it.
 if {![llength $argv]} {

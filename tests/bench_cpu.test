@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set project [file dirname $here]
-source [file join $project meas bench_cpu.tcl]
+source [file join $project meas analysis_time.tcl]
 set scratch [file join $project build tests bench_cpu]
 
 # A spec folder whose runs take the given case logs: {bench/run case ...}
