@@ -48,22 +48,20 @@ proc model_deck::cell_library {} {
 }
 
 # FLATTEN
-# Project includes are inlined and $ROOT takes the project's path, since
-# d_cosim and pre_osdi read file names as they stand. The path is relative to
-# the run folder, because ngspice lowercases the netlist, d_cosim's file name
-# with it, and a clone in a folder with capitals then loses heron_seq.vvp.
+# Project includes are inlined and $ROOT becomes "project", a link in the run
+# folder to the project, since d_cosim and pre_osdi read file names as they
+# stand. ngspice lowercases the netlist, d_cosim's file name with it, so a
+# project path with capitals anywhere in it would lose heron_seq.vvp.
 # Files of the run folder stay as includes.
-proc model_deck::relative {from to} {
-    set from [file split [file normalize $from]]
-    set to [file split [file normalize $to]]
-    set common 0
-    while {$common < [llength $from] && $common < [llength $to]
-            && [lindex $from $common] eq [lindex $to $common]} {
-        incr common
+proc model_deck::root_link {rundir} {
+    variable root
+    set link [file join $rundir project]
+    if {![catch {file readlink $link} target] && $target eq [file normalize $root]} {
+        return project
     }
-    set parts [lrepeat [expr {[llength $from] - $common}] ..]
-    lappend parts {*}[lrange $to $common end]
-    return [expr {[llength $parts] ? [file join {*}$parts] : "."}]
+    file delete -force $link
+    file link -symbolic $link [file normalize $root]
+    return project
 }
 
 proc model_deck::flatten {path rundir {depth 0}} {
@@ -92,7 +90,7 @@ proc model_deck::flatten {path rundir {depth 0}} {
             lappend out "* from $name" [flatten $target $rundir [expr {$depth + 1}]]
             continue
         }
-        lappend out [string map [list {$ROOT} [relative $rundir $root]] $line]
+        lappend out [string map [list {$ROOT} [root_link $rundir]] $line]
     }
     return [join $out \n]
 }

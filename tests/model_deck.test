@@ -20,12 +20,24 @@ test flatten-inline {a project include is written into the deck} -body {
     expr {[string first "rpart a 0 1k" $text] > 0}
 } -result 1
 
-test flatten-root {$ROOT takes the project's path, relative to the run folder} -body {
+test flatten-root {$ROOT becomes a link in the run folder to the project} -body {
     set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]
     regexp -line {^pre_osdi (\S+)$} $text -> path
-    list [string match ../* $path] \
-        [string equal [file normalize [file join [scratch] $path]] [file join $root build model heron_readout.osdi]]
-} -result {1 1}
+    list $path [string equal [file normalize [file readlink [file join [scratch] project]]] $root]
+} -result {project/build/model/heron_readout.osdi 1}
+
+test flatten-root-capitals {a project path with capitals stays out of the deck, behind the link} -body {
+    set saved $model_deck::root
+    set model_deck::root [file join $root build tests Model_Deck_Root]
+    file mkdir $model_deck::root
+    try {
+        list [model_deck::root_link [scratch]] \
+            [string equal [file readlink [file join [scratch] project]] $model_deck::root]
+    } finally {
+        set model_deck::root $saved
+        file delete -force [file join [scratch] project]
+    }
+} -result {project 1}
 
 test flatten-run-folder {a file of the run folder stays an include} -body {
     set text [model_deck::flatten [file join $cases model_deck_top.sp] [scratch]]
