@@ -4,10 +4,14 @@ source [file join [file dirname [info script]] runlog.tcl]
 
 namespace eval benchcpu {}
 
-# run.log files below FOLDER, sorted
+# run.log files below FOLDER, sorted. Links are not followed, because a
+# model deck's run folder links back to the project.
 proc benchcpu::logs {folder} {
     set found {}
     foreach entry [glob -nocomplain -directory $folder *] {
+        if {[file type $entry] eq "link"} {
+            continue
+        }
         if {[file isdirectory $entry]} {
             lappend found {*}[logs $entry]
         } elseif {[file tail $entry] eq "run.log"} {

@@ -28,6 +28,12 @@ test collect-order {the longest run is found in either order} -body {
     lindex [dict get [benchcpu::collect $spec] readout] end
 } -result b_second
 
+test collect-link {a link back to the project in a run folder is not followed} -body {
+    set spec [spec_folder link {model/tt run_short.log}]
+    file link -symbolic [file join $spec model tt project] $project
+    benchcpu::collect $spec
+} -result {model {1 40.5 0 40.5 tt}}
+
 test collect-untimed {a log without an analysis time is counted apart} -body {
     set spec [spec_folder untimed {model/tt run_no_time.log model/tt/deck run_short.log}]
     dict get [benchcpu::collect $spec] model

@@ -104,7 +104,7 @@ Before the rework the two 6/6 um array sources gave 1.349 mV each and the trim_g
 - **The model bench could not run the sequencer.** A command bench receives only the cells of its list, so d_cosim's output buffers were missing until sky130_fd_sc_hd__buf_2 joined the list.
 - **A recorded run in a clean work tree stopped at once.** heron.toml loads the model's OSDI for every bench, so even a transistor-only run needs `make model` first. The make targets depend on `all`, which builds it.
 - **ngspice control-language traps met in the budget and model decks.** `$name[acmag]` indexes the variable name, so an instance source is altered as `alter v.xdut.vsupply_$block acmag = 1`. A vector made before an `op` is gone from the new plot, so values carried across analyses are `set` variables. After `noise` the current plot holds the totals, and `setplot previous` reaches the spectra.
-- **A CI run in a fresh clone hung in the sequencer bench and failed the model bench.** The clone lay in a folder with capitals (/tmp/tmp.gf1m67zXoK), and ngspice lowercases the netlist, d_cosim's file name with it, so Icarus could not open heron_seq.vvp. The model's calibrate deck then never left PRESET, and the hand-step record deadlocked in the shim (both threads in pthread_cond_wait, 4 s of CPU in 19 minutes). model_deck then wrote $ROOT as a path relative to the run folder, but that still held capitals when the project itself lay in such a folder: in a clone at /tmp/tmp.k6KVL8YloF, signoff's copies for the planted faults sat in /var/tmp/signoff-try37fqt/tmp.k6KVL8YloF, so the model bench of two faults lost heron_seq.vvp and the faults could not be judged. $ROOT is now `project`, a link that model_deck makes in each run folder to the project. It also ends a run whose ngspice gains no CPU time for 120 s and starts it once more, so a hang of the shim fails within minutes, and a second stall is an error.
+- **A CI run in a fresh clone hung in the sequencer bench and failed the model bench.** The clone lay in a folder with capitals (/tmp/tmp.gf1m67zXoK), and ngspice lowercases the netlist, d_cosim's file name with it, so Icarus could not open heron_seq.vvp. The model's calibrate deck then never left PRESET, and the hand-step record deadlocked in the shim (both threads in pthread_cond_wait, 4 s of CPU in 19 minutes). model_deck then wrote $ROOT as a path relative to the run folder, but that still held capitals when the project itself lay in such a folder: in a clone at /tmp/tmp.k6KVL8YloF, signoff's copies for the planted faults sat in /var/tmp/signoff-try37fqt/tmp.k6KVL8YloF, so the model bench of two faults lost heron_seq.vvp and the faults could not be judged. $ROOT is now `project`, a link that model_deck makes in each run folder to the project. The CPU table of the CI log then walked into that link and round the project without end, so its walk no longer follows links. It also ends a run whose ngspice gains no CPU time for 120 s and starts it once more, so a hang of the shim fails within minutes, and a second stall is an error.
 - **The model bench read the calibration log from a folder that no longer existed.** The model's calibrate deck was renamed model_calibrate, so its run folder moved, but the bench still read calibrate/run.log. It now reads the folder of the deck it ran.
 - **The budget did not reproduce the psrr bench at slow_cold.** Its variant opened cal_core into the schematic leaves while the psrr bench simulates the extraction, and the calibrated trim pair steers -3.5 mV on the schematic against +0.14 mV on the extraction, which splits the ripple of the bias lines unequally between fix_a and fix_b. The variants now keep a drawn core whole, and `make budget` fails beyond 1 dB from the psrr bench at any corner or seed.
 - **An overdue recalibration was a short CAL.** After a long stretch without quiet the drift leaves the pair far off, and the model's slew (0.44 nA, from a sweep of out - vref within 0.3 V) cannot bring it back in 48 cycles. heron_seq now runs the full 256 cycles when a recalibration starts while ready is low. On transistors cal_hold slews about 0.8 nA with out at a rail, so the far-start deck settles in 10.4 ms, inside even a short CAL, and the model is the pessimistic side here.
