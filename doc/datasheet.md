@@ -56,6 +56,7 @@ heron_seq (rtl/heron_seq.sv) drives preset and cal through sky130_fd_sc_hd__buf_
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | supply vdd | 1.62 | 1.8 | 1.98 | V |
+| supply ripple on vdd while cal is high | | | 5 | mV peak |
 | temperature | -20 | 27 | 70 | C |
 | vref, through 2 kOhm | | 0.9 | | V |
 | iref, 50 MOhm to vdd | | 1 | | uA |
@@ -67,7 +68,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, res and cap high
 
 ## Operation
 
-After rst_n rises the sequencer holds preset for 32 cycles (7.8 ms), which ties both hold nodes to v_mid, so the trim sits at mid-scale. It then holds cal for 256 cycles (62.5 ms) while the loop drives out onto vref, and opens the switches 70.3 ms after reset release. ready then goes high.
+After rst_n rises the sequencer holds preset for 32 cycles (7.8 ms), which ties both hold nodes to v_mid, so the trim sits at mid-scale. It then holds cal for 256 cycles (62.5 ms) while the loop drives out onto vref, and opens the switches 70.3 ms after reset release. ready then goes high. Supply ripple present at the hold edge is stored in the correction, because the loop follows it while cal is high, so the rejection in hold does not cover it.
 
 | state | length | preset | cal | ready |
 |---|---|---|---|---|
@@ -81,7 +82,7 @@ With interval = n, a recalibration falls due 0.5·n s after the last hold edge. 
 
 ## Electrical characteristics
 
-Each row is judged by `signoff run` on signoff/heron.toml and signoff/lna_core.toml at the corners named in Operating conditions. Where a row has mismatch samples, min and max are over 20 fixed seeds at each corner it names. The view is the netlist that the row's bench simulated. "both extracted" means that lna_core and cal_core are the drawn layouts, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics. The model rows compare the Verilog-A model, parameterised at the corner, with the transistor readout. Noise is an estimate from .noise, since ngspice's devices are silent in transient and it has no periodic noise analysis.
+Each row is judged by `signoff run` on signoff/heron.toml and signoff/lna_core.toml at the corners named in Operating conditions. Where a row has mismatch samples, min and max are over 20 fixed seeds at each corner it names. The view is the netlist that the row's bench simulated. "both extracted" means that lna_core and cal_core are the drawn layouts, extracted by Magic with wiring capacitance, and the other blocks are schematics with estimated wire loads. The loop benches need a break in the loop, so they run the lna and lna_fb schematics. The model rows compare the Verilog-A model, parameterised at the corner, with the transistor readout. Noise is an estimate from .noise, since ngspice's devices are silent in transient and it has no periodic noise analysis. The cal_error rows come from noiseless transients, so the noise present at the hold edge adds to them.
 
 <!-- characteristics begin -->
 | Row | Limit | Unit | Min | Typ | Max | Over | View |
