@@ -64,7 +64,7 @@ Every figure below is from one run of `.ci/run` in a fresh clone of commit df011
 
 lna_core and heron ended SIGNOFF PASS, and cal_core SIGNOFF OPEN, only on cal_drift, which signoff cannot sign off while the other blocks are schematics and which stands in signoff/pending. Every planted fault was caught: out and vref swapped at cal_ota by cal_error (984 mV at fast_hot), a recalibration that ignores quiet by sequencer_bench (26 failed checks), R2 of lna_fb halved by model_gain (65.84 dB at slow_cold), the model's leakage sign reverted by model_hold_move (836% at fast_hot), and lna_core's pair gate moved by its LVS. tcltest ran 278 cases with no failure, among them the two pattern slips of the centroid check (lna_core's pair and cal_hold's output mirror) and the planted wire of the symmetry check. The netlist check found no net of heron_zone or shared_core with a single connection, the centroid check passed all 17 groups, and the symmetry check gave 143.8 aF at worst against 780 aF, with equal junctions on the two hold nodes.
 
-Commit 6a08c96, which only gives the centroid and symmetry checks one extraction reader, ran `.ci/run` the same way in 950 s of wall time and 6250 s of CPU, with every row's figure the same and the same verdicts. Commit d63d803, in which the model decks reach the project through a link in their run folder, ran it in a fresh clone with an empty HOME and no shared folder beside it (so the lock was not compared) in 1140 s of wall time and 7521 s of CPU, again with every figure and verdict the same. Commit 0b8af7b, which changes only the datasheet, ran it the same way in 907 s of wall time and 5669 s of CPU, with the same figures and verdicts. The CPU of a run varies by about a third between these two runs on this machine, so a machine with 2 cores would take roughly 55 to 80 minutes, within CI's two hours.
+Commit 6a08c96, which only gives the centroid and symmetry checks one extraction reader, ran `.ci/run` the same way in 950 s of wall time and 6250 s of CPU, with every row's figure the same and the same verdicts. Commit d63d803, in which the model decks reach the project through a link in their run folder, ran it in a fresh clone with an empty HOME and no shared folder beside it (so the lock was not compared) in 1140 s of wall time and 7521 s of CPU, again with every figure and verdict the same. Commit 0b8af7b, which changes only the datasheet, ran it the same way in 907 s of wall time and 5669 s of CPU, with the same figures and verdicts. For the same work these runs took 5669 to 9238 s of CPU on this machine, so a machine with 2 cores would take roughly 50 to 80 minutes, within CI's two hours.
 
 The figures moved from the last run only where the circuit or the sampling changed:
 
